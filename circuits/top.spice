@@ -1,0 +1,48 @@
+* Mixer top level with estimated wire loads
+
+* gate to ADC pin, shared by the chain and the frozen-quad benches
+.subckt mixer_ifpath g_p g_n lo_gate_p lo_gate_n tap_high tap_low if_p if_n vb_rf vdd vss
++ params: probe_p=0 probe_n=0
+xcore g_p g_n lo_gate_p lo_gate_n tap_high tap_low n0_p n0_n vb_bleed vdd vss mixer_core
+xfollow_p n0_p if_p vdd vss vcm ib_p follower probe={probe_p}
+xfollow_n n0_n if_n vdd vss vcm ib_n follower probe={probe_n}
+xbias vdd vss vb_rf vb_bleed ib_p ib_n vcm bias
+
+* gate wires from the off-core match
+cwire_gp g_p vss 20f
+cwire_gn g_n vss 20f
+
+* ladder outputs to the followers
+cwire_n0p n0_p vss 15f
+cwire_n0n n0_n vss 15f
+
+* bias lines across the core
+cwire_vbrf vb_rf vss 30f
+cwire_vbbl vb_bleed vss 30f
+cwire_vcm vcm vss 20f
+
+* follower outputs to the ADC pins
+cwire_ifp if_p vss 50f
+cwire_ifn if_n vss 50f
+.ends mixer_ifpath
+
+* RF port to ADC pin, without the LO buffer
+.subckt mixer_if rf_p rf_n lo_gate_p lo_gate_n tap_high tap_low if_p if_n vdd vss
++ params: probe_p=0 probe_n=0
+xmatch rf_p rf_n g_p g_n vb_rf vss rf_match
+xpath g_p g_n lo_gate_p lo_gate_n tap_high tap_low if_p if_n vb_rf vdd vss mixer_ifpath
++ probe_p={probe_p} probe_n={probe_n}
+.ends mixer_if
+
+.subckt mixer_top rf_p rf_n lo_p lo_n tap_high tap_low if_p if_n vdd vss
+xif rf_p rf_n lo_gate_p lo_gate_n tap_high tap_low if_p if_n vdd vss mixer_if
+xlo lo_p lo_n lo_gate_p lo_gate_n vdd vss lo_buffer
+
+* LO lines from the buffer to the four quad gates
+cwire_lop lo_gate_p vss 30f
+cwire_lon lo_gate_n vss 30f
+
+* tap control lines from the range control
+cwire_th tap_high vss 10f
+cwire_tl tap_low vss 10f
+.ends mixer_top

@@ -1,0 +1,65 @@
+#!/usr/bin/env bash
+# Measurement library tests
+set -u
+cd "$(dirname "$0")/.."
+out=build/tests/measure
+mkdir -p "$out"
+passed=0
+failed=0
+
+check() {
+  local name=$1 verdict=$2
+  if [ "$verdict" = ok ]; then
+    passed=$((passed + 1)); echo "PASS $name"
+  else
+    failed=$((failed + 1)); echo "FAIL $name: $verdict"
+  fi
+}
+
+# read one printed figure, empty when missing
+figure() {
+  awk -v key="$2" '$1 == key && $2 == "=" && NF == 3 {print $3}' "$1" | tail -n 1
+}
+
+# compare a figure with its known answer
+near() {
+  local log=$1 key=$2 want=$3 tol=$4 got
+  got=$(figure "$log" "$key")
+  if [ -z "$got" ]; then check "$key" "no figure"; return; fi
+  if awk -v g="$got" -v w="$want" -v t="$tol" 'BEGIN {d = g - w; if (d < 0) d = -d; exit !(d <= t)}'; then
+    check "$key" ok
+  else
+    check "$key" "got $got, want $want +/- $tol"
+  fi
+}
+
+# run the known-answer deck
+echo "running measure_known"
+if ! ngspice -b tests/cases/measure_known.sp >"$out/known.log" 2>&1; then
+  check measure_known "ngspice exited non-zero"
+fi
+grep -q -i "error" "$out/known.log" && check measure_known_clean "ngspice printed an error"
+near "$out/known.log" case_if_amp 0.3 0.003
+near "$out/known.log" case_if_phase -60 1
+near "$out/known.log" case_rf_amp 0.5 0.005
+near "$out/known.log" case_if_phase_negated 120 1
+near "$out/known.log" case_pm 52.56 1
+near "$out/known.log" case_fu_mhz 78.61e6 1e6
+near "$out/known.log" case_pm_negated 232.56 1
+
+# run the decks whose input is missing or garbled: no figure may come out
+for name in measure_missing measure_garbled; do
+  echo "running $name"
+  ngspice -b "tests/cases/$name.sp" >"$out/$name.log" 2>&1
+  value=$(awk '$1 ~ /^case_/ && $2 == "=" && NF == 3 {print $3}' "$out/$name.log")
+  if [ -n "$value" ]; then
+    check "$name" "printed $value from a bad input"
+  elif ! grep -q -i "error" "$out/$name.log"; then
+    check "$name" "no error reported"
+  else
+    check "$name" ok
+  fi
+done
+
+echo "measure: $passed passed, $failed failed"
+[ "$failed" -eq 0 ]
