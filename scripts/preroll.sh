@@ -14,13 +14,15 @@ figure() {
   echo "$value"
 }
 
-echo "preroll: chain at tt, CI pre-roll and 1.5 us pre-roll"
-signoff sim signoff/mixer.toml chain --corner tt --out "$out/chain_short" | tee "$out/chain_short.log"
-signoff sim signoff/mixer.toml chain --corner tt --at preroll_ns=1500 --out "$out/chain_long" | tee "$out/chain_long.log"
-
-echo "preroll: supply at tt, one mismatch sample, CI pre-roll and 1.2 us pre-roll"
-signoff sim signoff/mixer.toml supply --corner tt --samples 1 --out "$out/supply_short" | tee "$out/supply_short.log"
-signoff sim signoff/mixer.toml supply --corner tt --samples 1 --at preroll_ns=1200 --out "$out/supply_long" | tee "$out/supply_long.log"
+# run the four simulations side by side
+echo "preroll: chain at tt with the CI pre-roll and with 1.5 us"
+echo "preroll: supply at tt, mismatch sample 1, with the CI pre-roll and with 1.2 us"
+signoff sim signoff/mixer.toml chain --corner tt --out "$out/chain_short" >"$out/chain_short.log" 2>&1 &
+signoff sim signoff/mixer.toml chain --corner tt --at preroll_ns=1500 --out "$out/chain_long" >"$out/chain_long.log" 2>&1 &
+signoff sim signoff/mixer.toml supply --corner tt --samples 1 --out "$out/supply_short" >"$out/supply_short.log" 2>&1 &
+signoff sim signoff/mixer.toml supply --corner tt --samples 1 --at preroll_ns=1200 --out "$out/supply_long" >"$out/supply_long.log" 2>&1 &
+wait
+cat "$out"/*.log
 
 # write the record
 {

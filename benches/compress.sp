@@ -1,0 +1,64 @@
+Low-range compression with a strong tone
+.include circuits/top.spice
+
+.param f_lo=2.43e9 f_rf=2.44e9 f_if=10e6 a_lo=0.447
+* -40 dBm and -15 dBm available: 4.47 mV and 79.5 mV EMF amplitude a side
+.param a_weak=4.47m a_strong=79.5m strong=0
+.param a_rf={strong ? a_strong : a_weak}
+.param preroll_ns=500
+.csparam t_window={preroll_ns*1n} t_stop={preroll_ns*1n+100n} f_if={f_if} f_rf={f_rf}
+
+vsupply vdd 0 {vdd}
+
+* RF port, 50 ohm a side, grounded at DC
+vrf_p rf_src_p 0 dc 0 sin(0 {a_rf} {f_rf})
+vrf_n rf_src_n 0 dc 0 sin(0 {-a_rf} {f_rf})
+rrf_p rf_src_p rf_p 50
+rrf_n rf_src_n rf_n 50
+
+* LO, 0 dBm differential, 50 ohm a side
+vlo_p lo_src_p 0 dc 0 sin(0 {a_lo} {f_lo})
+vlo_n lo_src_n 0 dc 0 sin(0 {-a_lo} {f_lo})
+rlo_p lo_src_p lo_p 50
+rlo_n lo_src_n lo_n 50
+
+* range control outputs held in the low range
+rtap_h tap_high 0 100
+rtap_l vdd tap_low 100
+
+xdut rf_p rf_n lo_p lo_n tap_high tap_low if_p if_n vdd 0 mixer_top
+cadc_p if_p 0 1p
+cadc_n if_n 0 1p
+
+.control
+set num_threads=1
+set measure = 1
+save v(rf_p) v(rf_n) v(if_p) v(if_n)
+
+* weak tone, then strong tone on the same circuit
+foreach level 0 1
+  alterparam strong=$level
+  reset
+  tran 5p $&t_stop 0 5p
+  linearize v(rf_p) v(rf_n) v(if_p) v(if_n)
+  let grid = time[1] - time[0]
+  let first = floor(t_window/grid + 0.5)
+  let span = floor(100n/grid + 0.5)
+  let dft_time = time[first, first + span]
+  let dft_in = (v(if_p) - v(if_n))[first, first + span]
+  let dft_freq = f_if
+  .include benches/lib/measure.inc
+  let if_amp = dft_amp
+  let dft_in = (v(rf_p) - v(rf_n))[first, first + span]
+  let dft_freq = f_rf
+  .include benches/lib/measure.inc
+  let gain = 20*log10(if_amp/dft_amp)
+  set gain_$level = $&gain
+end
+
+echo "gain_low_weak_db = $gain_0"
+echo "gain_low_strong_db = $gain_1"
+let compression = $gain_0 - $gain_1
+echo "compression_low_db = $&compression"
+.endc
+.end
