@@ -6,21 +6,21 @@ out=build/preroll
 record=doc/preroll.md
 mkdir -p "$out"
 
-# read one figure from the run logs of a signoff sim folder
+# read one figure from the run logs of a signoff sim folder, optionally of one run
 figure() {
   local value
-  value=$(cat "$1"/spec/*/*/run.log | awk -v key="$2" '$1 == key && $2 == "=" {print $3}' | tail -n 1)
+  value=$(cat "$1"/spec/*/${3:-*}/run.log | awk -v key="$2" '$1 == key && $2 == "=" {print $3}' | tail -n 1)
   [ -n "$value" ] || { echo "preroll: no $2 in $1" >&2; exit 1; }
   echo "$value"
 }
 
 # run the four simulations side by side
 echo "preroll: chain at tt with the CI pre-roll and with 1.5 us"
-echo "preroll: supply at tt, mismatch sample 1, with the CI pre-roll and with 1.2 us"
+echo "preroll: supply at tt, mismatch samples 1 and 2, with the CI pre-roll and with 1.2 us"
 signoff sim signoff/mixer.toml chain --corner tt --out "$out/chain_short" >"$out/chain_short.log" 2>&1 &
 signoff sim signoff/mixer.toml chain --corner tt --at preroll_ns=1500 --out "$out/chain_long" >"$out/chain_long.log" 2>&1 &
-signoff sim signoff/mixer.toml supply --corner tt --samples 1 --out "$out/supply_short" >"$out/supply_short.log" 2>&1 &
-signoff sim signoff/mixer.toml supply --corner tt --samples 1 --at preroll_ns=1200 --out "$out/supply_long" >"$out/supply_long.log" 2>&1 &
+signoff sim signoff/mixer.toml supply --corner tt --samples 2 --out "$out/supply_short" >"$out/supply_short.log" 2>&1 &
+signoff sim signoff/mixer.toml supply --corner tt --samples 2 --at preroll_ns=1200 --out "$out/supply_long" >"$out/supply_long.log" 2>&1 &
 wait
 cat "$out"/*.log
 
@@ -38,8 +38,8 @@ cat "$out"/*.log
     diff=$(awk -v a="$short" -v b="$long" 'BEGIN {d = a - b; if (d < 0) d = -d; printf "%.3f", d}')
     echo "| chain.$name | $short | $long | $diff | 0.05 |"
   done
-  short=$(figure "$out/supply_short" psrr_db)
-  long=$(figure "$out/supply_long" psrr_db)
+  short=$(figure "$out/supply_short" psrr_db "tt*sample_1*")
+  long=$(figure "$out/supply_long" psrr_db "tt*sample_1*")
   diff=$(awk -v a="$short" -v b="$long" 'BEGIN {d = a - b; if (d < 0) d = -d; printf "%.2f", d}')
   echo "| supply.psrr_db, sample 1 | $short | $long | $diff | 1 |"
 } > "$record"

@@ -1,5 +1,7 @@
 # Bias design failures
 
+Figures in these notes come from block-level runs of the schematic at the named corners, in scratch decks outside the committed benches.
+
 ## Narrow replica fingers did not track the core
 
 The first vb_bleed replica was built at 1/20 of a core side, with a 3 um transconductor, a 2 um bleeder and a 1 um quad switch. The core devices use 10 um fingers, and at L = 0.15 um the current per um of a 3 um nfet differs from a 10 um finger by 25 % at tt and 38 % at ff_hot. Because the quad current is the difference of the transconductor and bleeder currents, the quad carried 0.55 mA at tt instead of 0.35 mA. The replica now keeps the core's 10 um fingers at 1/6 of a core side. This costs about 0.17 mA of replica current at tt, and the core to replica ratio then stays within 2 % over the corners.

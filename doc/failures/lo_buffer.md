@@ -1,5 +1,7 @@
 # LO buffer design failures
 
+Figures in these notes come from block-level runs of the schematic at the named corners, in scratch decks outside the committed benches.
+
 ## First stage too weak for its feedback resistor
 
 With a 1 um nfet and 2.5 um pfet in the self-biased stage, the 10 kohm feedback resistor and the second stage loaded it so much that at tt its output swung only from 0.44 V to 1.26 V, no more than its input. The output duty cycle was 58 % and out_p crossed out_n at 1.27 V. The first stage was widened to 4 um and the second stage made smaller than it, so the first stage now swings from 0.05 V to 1.73 V at tt.
