@@ -21,9 +21,9 @@ xdum1 vdd vdd vdd sky130_fd_pr__res_high_po w=2 l=3.1
 
 * tap driver: strong pull-down, weak pull-up, so a tap turns on faster than off
 .subckt tap_driver on gate vdd vss
-* pull-down turns the tap on in about 0.1 ns
+* pull-down turns two 60 um taps on in 0.12 ns at tt
 xdn gate on vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* pull-up at L = 1 um turns it off in about 1 ns
+* pull-up at L = 1 um turns them off in 11 ns at tt, after the new tap is on
 xup gate on vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 .ends tap_driver
 
@@ -33,7 +33,7 @@ xup gate on vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 
 xlad_p n0_p n2_p vdd ladder_side
 xlad_n n0_n n2_n vdd ladder_side
 
-* tap switches, L = 0.15 um for the lowest threshold, 60 um for about 150 ohm on at ss_cold
+* tap switches, L = 0.15 um for the lowest threshold, 60 um for about 130 ohm on at ss_cold
 xtap_hp n0_p gh out_p vdd sky130_fd_pr__pfet_01v8 w=60 l=0.15 nf=6 ad=8.7 as=11.6 pd=1.74 ps=22.32
 xtap_lp n2_p gl out_p vdd sky130_fd_pr__pfet_01v8 w=60 l=0.15 nf=6 ad=8.7 as=11.6 pd=1.74 ps=22.32
 xtap_hn n0_n gh out_n vdd sky130_fd_pr__pfet_01v8 w=60 l=0.15 nf=6 ad=8.7 as=11.6 pd=1.74 ps=22.32

@@ -2,7 +2,7 @@
 
 .subckt transconductor g_p g_n cs_p cs_n vb_bleed vdd vss
 
-* common-source pair, 6 fingers of 10 um: 1.0 mA and gm near 10 mS at tt
+* common-source pair, 6 fingers of 10 um: 1.0 mA and gm near 12 mS at tt
 xgm_p cs_p g_p vss vss sky130_fd_pr__nfet_01v8 w=60 l=0.15 nf=6 ad=8.7 as=11.6 pd=1.74 ps=22.32
 xgm_n cs_n g_n vss vss sky130_fd_pr__nfet_01v8 w=60 l=0.15 nf=6 ad=8.7 as=11.6 pd=1.74 ps=22.32
 
