@@ -165,7 +165,8 @@ Second review
        every RF cycle, while every row still passes at -40 dBm.
      - serious
      - Bleed less and spend the spare gain on a lower R, so that the quad clips well above the
-       high range's output limit. Not done in this release.
+       high range's output limit. One attempt, bleeding less alone, fixed ff_hot and broke
+       ss_cold (doc/failures/compression.md), so it was not kept.
      - compress bench at every corner: low-range gain at -15 dBm against -40 dBm, project row
        low_range_compression (at most 1 dB). With the first ladder and tap switches the case
        held at ss_cold (3.9 dB). With the present ones it holds at ff_hot (1.23 dB) and not at
