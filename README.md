@@ -30,7 +30,7 @@ Every figure below comes from the schematic (no layout is drawn yet), simulated 
 | IIP3, from the model (stretch) | at least -15 dBm | | | | model not built |
 | Low-range compression at -15 dBm (compress.compression_low_db, own row) | at most 1 dB | 0.70 | 0.61 | 1.23 | missed at ff_hot |
 
-The sign-off run that made these figures took 693 s of wall time on 8 cores while another simulation shared the machine, and inside a CI run of `make test` on a clean clone it took 642 s. Power at ss_cold and ff_hot is 6.2 and 16.6 mW, and the limit applies at tt only.
+The sign-off run that made these figures took 693 s of wall time on 8 cores while another simulation shared the machine, and inside a CI run of `make test` on a clean clone, with nothing else running, it took 554 s. Power at ss_cold and ff_hot is 6.2 and 16.6 mW, and the limit applies at tt only.
 
 ## Running it
 
