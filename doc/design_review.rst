@@ -80,8 +80,8 @@ from ``signoff run signoff/mixer.toml`` on the schematic unless the row says oth
      - minor
      - L = 0.15 um in the LO chain, the tap switches and the follower mirror. vcm from a replica
        of the follower input stage.
-     - A DC sweep of the follower input at each corner, outside CI (window 0.75 to 1.49 V at
-       ss_cold).
+     - A DC sweep of the follower input at each corner, a block run on the schematic outside CI
+       (window 0.75 to 1.49 V at ss_cold).
      - sweep run once on the follower alone, not as a committed bench
    * - 9
      - The L-match gain differs by corner.
@@ -92,7 +92,8 @@ from ``signoff run signoff/mixer.toml`` on the schematic unless the row says oth
    * - 10
      - Both switches of a quad pair are off near each LO crossing, and the common source sags.
      - minor
-     - LO edges at most 60 ps at ss_cold (50 ps rise, 43 ps fall in a block run).
+     - LO edges at most 60 ps at ss_cold (50 ps rise, 43 ps fall in a block run on the
+       schematic).
      - chain prints ``cs_min_high_v`` and ``cs_min_low_v``.
      - covered
    * - 11
@@ -105,7 +106,8 @@ from ``signoff run signoff/mixer.toml`` on the schematic unless the row says oth
    * - 12
      - Noise is set by the transconductor and bleeders, not R_p.
      - minor
-     - Estimate corrected. A .noise run of one R_p unit at tt gave 1.82 nV/rtHz, the 4kTR of
+     - Estimate corrected. A .noise run of one R_p unit (the kit's
+       res_high_po model) at tt gave 1.82 nV/rtHz, the 4kTR of
        200 ohm, so poly resistors make noise in .noise.
      - noise bench at every corner.
      - run. The estimate misses the stretch limit (listed)
