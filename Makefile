@@ -4,7 +4,7 @@ SIGNOFF ?= signoff
 CONFIG := signoff/mixer.toml
 VVP := build/range_ctrl.vvp
 
-.PHONY: all rtl chain test measure signoff preroll clean
+.PHONY: all rtl chain test measure signoff preroll crossings layout layout-png clean
 
 all: rtl
 
@@ -23,19 +23,33 @@ chain: rtl
 measure:
 	bash tests/measure.sh
 
-# every check of the configuration
-signoff: rtl
+# every check of both configurations, the drawn core first
+signoff: rtl layout
 	@start=$$(date +%s); status=0; \
-	$(SIGNOFF) run $(CONFIG) || status=$$?; \
+	$(SIGNOFF) run signoff/core.toml || status=1; \
+	echo "signoff: core done after $$(( $$(date +%s) - start )) s"; \
+	$(SIGNOFF) run $(CONFIG) || status=1; \
 	echo "signoff: wall time $$(( $$(date +%s) - start )) s"; \
 	exit $$status
 
 # what CI runs
 test: rtl measure signoff
 
+# every block's shortest bench and the chain at the crossings, outside CI
+crossings: rtl
+	bash scripts/crossings.sh
+
 # long pre-roll runs, recorded in doc/preroll.md
 preroll: rtl
 	bash scripts/preroll.sh
+
+# draw the mixer core
+layout:
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/mixer_core.tcl
+
+# redraw the committed picture of the core, outside CI
+layout-png: layout
+	$(PYTHON_EXE) layout/plot.py build/layout/mixer_core.gds doc/layout.png
 
 clean:
 	rm -rf build

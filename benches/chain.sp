@@ -4,8 +4,8 @@ Whole chain conversion, high and low range
 * tones and timing
 .param f_lo=2.43e9 f_rf=2.44e9 f_if=10e6
 .param a_lo=0.447 a_rf=4.47m
-.param preroll_ns=500
-.param t_high={preroll_ns*1n} t_change={t_high+50n} t_low={t_high+500n} t_stop={t_low+100n}
+.param preroll_ns=720 settle_ns=720
+.param t_high={preroll_ns*1n} t_change={t_high+100n} t_low={t_change+settle_ns*1n} t_stop={t_low+100n}
 .csparam t_high={t_high} t_low={t_low} t_stop={t_stop} f_if={f_if} f_rf={f_rf} supply_v={vdd}
 
 * supply
@@ -24,6 +24,7 @@ rlo_p lo_src_p lo_p 50
 rlo_n lo_src_n lo_n 50
 
 * control pins: 50 MHz clock, reset released at 25 ns, range request moved to low at t_change
+* Each window opens after settling falls: two synchroniser cycles and 32 settling cycles take 700 ns at 50 MHz.
 vclk clk 0 pulse(0 {vdd} 1n 100p 100p 9.9n 20n)
 vrst rst_n 0 pwl(0 0 25n 0 25.1n {vdd})
 vsel_h sel_high 0 pwl(0 {vdd} {t_change} {vdd} {t_change+100p} 0)
@@ -42,6 +43,11 @@ xdut rf_p rf_n lo_p lo_n tap_high tap_low if_p if_n vdd 0 mixer_top
 cadc_p if_p 0 1p
 cadc_n if_n 0 1p
 
+* integrate by Gear's method
+* With the default trapezoidal rule the run at ss, 1.62 V, 85 C with high R and C stopped at 1.511 us on a
+* time step too small at a clock edge. Gear's method finished it, and its high-range gain agreed within 0.01 dB.
+.options method=gear
+
 .control
 set num_threads=1
 set measure = 1
@@ -57,13 +63,16 @@ let gate_offset = 1000*(v(xdut.xif.g_p)[0] - v(xdut.xif.vb_rf)[0])
 echo "gate_offset_mv = $&gate_offset"
 
 * IF frequency from rising crossings two periods apart, settled in the low range
+* The crossings are taken at the mean over two periods, because a mismatch sample's offset can exceed the
+* low range's IF amplitude.
 let if_diff = v(if_p) - v(if_n)
 let t_from = t_low - 200n
-meas tran t_first when if_diff=0 rise=1 from=$&t_from
+meas tran if_mean avg if_diff from=$&t_from to=$&t_low
+meas tran t_first when if_diff=$&if_mean rise=1 from=$&t_from
 let t_next = t_first + 50n
-meas tran t_second when if_diff=0 rise=1 from=$&t_next
+meas tran t_second when if_diff=$&if_mean rise=1 from=$&t_next
 let t_next = t_second + 50n
-meas tran t_third when if_diff=0 rise=1 from=$&t_next
+meas tran t_third when if_diff=$&if_mean rise=1 from=$&t_next
 let if_freq = 2/(t_third - t_first)/1e6
 echo "if_freq_mhz = $&if_freq"
 
@@ -115,6 +124,21 @@ meas tran tap_high_in_low avg v(tap_high) from=$&t_low to=$&t_end_low
 echo "tap_low_in_high_v = $&tap_low_in_high"
 echo "tap_high_in_low_v = $&tap_high_in_low"
 
+* untrimmed differential IF offset, mean over one IF period of the high window
+meas tran if_offset avg if_diff from=$&t_high to=$&t_end_high
+let offset_mv = 1000*if_offset
+echo "if_offset_mv = $&offset_mv"
+
+* check settling in each window
+* The README tells you to ignore the IF while settling is high, so no gain is printed from a window that it
+* overlaps, and the rows then fail for want of a figure.
+meas tran settling_in_high max v(settling) from=$&t_high to=$&t_end_high
+meas tran settling_in_low max v(settling) from=$&t_low to=$&t_end_low
+echo "settling_in_high_v = $&settling_in_high"
+echo "settling_in_low_v = $&settling_in_low"
+let settled = (settling_in_high lt 0.1*supply_v) & (settling_in_low lt 0.1*supply_v)
+set window_settled = $&settled
+
 * conversion gain in each window: IF at 10 MHz over the port voltage at 2.44 GHz
 linearize v(rf_p) v(rf_n) v(if_p) v(if_n)
 let grid = time[1] - time[0]
@@ -145,8 +169,12 @@ let rf_low = dft_amp
 let gain_high = 20*log10(if_high/rf_high)
 let gain_low = 20*log10(if_low/rf_low)
 let step_db = gain_high - gain_low
-echo "gain_high_db = $&gain_high"
-echo "gain_low_db = $&gain_low"
-echo "range_step_db = $&step_db"
+if $window_settled
+  echo "gain_high_db = $&gain_high"
+  echo "gain_low_db = $&gain_low"
+  echo "range_step_db = $&step_db"
+else
+  echo "chain: settling is high inside a measurement window, so no gain is printed"
+end
 .endc
 .end

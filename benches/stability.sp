@@ -1,4 +1,4 @@
-Follower loop gain in place, quad frozen
+Follower and bias loop gains in place, quad frozen
 .include circuits/top.spice
 
 vsupply vdd 0 {vdd}
@@ -23,6 +23,17 @@ cadc_pn if_pn 0 1p
 cadc_np if_np 0 1p
 cadc_nn if_nn 0 1p
 
+* bias block with the loads that it has in the chain
+rport_p port_p 0 50
+rport_n port_n 0 50
+rlo_bias_p vdd lo_bias_p 55
+rlo_bias_n lo_bias_n 0 55
+rtap_bias_h vdd tap_bias_h 100
+rtap_bias_l tap_bias_l 0 100
+xmif port_p port_n lo_bias_p lo_bias_n tap_bias_h tap_bias_l out_p out_n vdd 0 mixer_if
+cadc_p out_p 0 1p
+cadc_n out_n 0 1p
+
 .control
 set num_threads=1
 set measure = 2
@@ -41,5 +52,118 @@ echo "unity_pos_mhz = $&unity_pos"
 echo "unity_neg_mhz = $&unity_neg"
 echo "pm_pos_deg = $&margin_pos"
 echo "pm_neg_deg = $&margin_neg"
+
+* check that the bias block left its zero-current state
+* A bias block at zero current would read every loop below unity, so below half the lowest design
+* current (17 uA at ss_cold) the run prints no vcm or bias margin.
+op
+let running_ref = v(xmif.xpath.xbias.deg)/2006
+echo "stability: reference current $&running_ref A"
+set op_plot = $curplot
+setplot const
+let bias_running = {$op_plot}.running_ref gt 8.5e-6
+
+* Each run drives one probe of the bias block in xmif. The follower probes still drive xpos and xneg,
+* which share only the ideal supply with xmif. The loop gain is T = -v(after)/v(before) across the probe.
+* Voltage injection serves the four gate breaks, each driven by a diode or a large decoupling
+* capacitor, and reads within 1 deg of Middlebrook's method there.
+set measure = 3
+
+* break the beta multiplier at the xm4 gate
+* Its loop transmission is positive, so T is negative at DC (phase 180 deg). It is read against
+* the same -1 point as the other loops, which gives 180 deg while |T| stays below 1.
+alter @v.xmif.xpath.xbias.vprobe_beta[acmag] = 1
+ac dec 50 1 1e10
+alter @v.xmif.xpath.xbias.vprobe_beta[acmag] = 0
+set loop_name = "beta multiplier"
+let pm_loop = -v(xmif.xpath.xbias.pbias)/v(xmif.xpath.xbias.pbias_probe)
+.include benches/lib/measure.inc
+let unity_loop = pm_fu/1e6
+echo "dc_beta_db = $&pm_dc_db"
+echo "unity_beta_mhz = $&unity_loop"
+echo "pm_beta_deg = $&pm_deg"
+set loop_plot = $curplot
+setplot const
+let margin_beta = {$loop_plot}.pm_deg
+
+* break the gm reference loop at the xpo gate
+alter @v.xmif.xpath.xbias.xgmref.vprobe[acmag] = 1
+ac dec 50 1 1e10
+alter @v.xmif.xpath.xbias.xgmref.vprobe[acmag] = 0
+set loop_name = "gm reference"
+let pm_loop = -v(xmif.xpath.xbias.xgmref.y)/v(xmif.xpath.xbias.xgmref.ydrv)
+.include benches/lib/measure.inc
+let unity_loop = pm_fu/1e6
+echo "dc_gm_db = $&pm_dc_db"
+echo "unity_gm_mhz = $&unity_loop"
+echo "pm_gm_deg = $&pm_deg"
+set loop_plot = $curplot
+setplot const
+let margin_gm = {$loop_plot}.pm_deg
+
+* break the dref reference loop at the xmb gate
+alter @v.xmif.xpath.xbias.vprobe_dref[acmag] = 1
+ac dec 50 1 1e10
+alter @v.xmif.xpath.xbias.vprobe_dref[acmag] = 0
+set loop_name = "dref reference"
+let pm_loop = -v(xmif.xpath.xbias.pflat)/v(xmif.xpath.xbias.pflat_probe)
+.include benches/lib/measure.inc
+let unity_loop = pm_fu/1e6
+echo "dc_dref_db = $&pm_dc_db"
+echo "unity_dref_mhz = $&unity_loop"
+echo "pm_dref_deg = $&pm_deg"
+set loop_plot = $curplot
+setplot const
+let margin_dref = {$loop_plot}.pm_deg
+
+* break the replica loop at the xrbleed gate
+alter @v.xmif.xpath.xbias.vprobe_bleed[acmag] = 1
+ac dec 50 1 1e10
+alter @v.xmif.xpath.xbias.vprobe_bleed[acmag] = 0
+set loop_name = "vb_bleed replica"
+let pm_loop = -v(xmif.xpath.vb_bleed)/v(xmif.xpath.xbias.vb_bleed_probe)
+.include benches/lib/measure.inc
+let unity_loop = pm_fu/1e6
+echo "dc_bleed_db = $&pm_dc_db"
+echo "unity_bleed_mhz = $&unity_loop"
+echo "pm_bleed_deg = $&pm_deg"
+set loop_plot = $curplot
+setplot const
+let margin_bleed = {$loop_plot}.pm_deg
+
+* break the vcm buffer at the xbuf_fb gate, by Middlebrook's method
+* Near its crossover of several hundred MHz the buffer output is not low against the gate, and
+* voltage injection alone reads about 10 deg high. A second run injects current into vcm, and
+* T = (Tv*Ti - 1)/(Tv + Ti + 2) with Ti = -i(return)/i(forward).
+alter @v.xmif.xpath.xbias.vprobe_vcm[acmag] = 1
+ac dec 50 1 1e10
+alter @v.xmif.xpath.xbias.vprobe_vcm[acmag] = 0
+set voltage_plot = $curplot
+alter @i.xmif.xpath.iinject_vcm[acmag] = 1
+ac dec 50 1 1e10
+alter @i.xmif.xpath.iinject_vcm[acmag] = 0
+let voltage_ratio = -{$voltage_plot}.v(xmif.xpath.vcm)/{$voltage_plot}.v(xmif.xpath.xbias.vcm_probe)
+let current_forward = -i(v.xmif.xpath.xbias.vprobe_vcm)
+let current_ratio = (1 - current_forward)/current_forward
+set loop_name = "vcm buffer"
+let pm_loop = (voltage_ratio*current_ratio - 1)/(voltage_ratio + current_ratio + 2)
+.include benches/lib/measure.inc
+let unity_loop = pm_fu/1e6
+echo "dc_vcm_db = $&pm_dc_db"
+echo "unity_vcm_mhz = $&unity_loop"
+set loop_plot = $curplot
+setplot const
+let margin_vcm = {$loop_plot}.pm_deg
+
+* take the worst bias loop, the vcm buffer included
+set measure = 4
+set extreme_names = ( margin_beta margin_gm margin_dref margin_bleed margin_vcm )
+.include benches/lib/measure.inc
+if bias_running eq 0
+  echo "stability: error, the bias block rests at zero current"
+  unlet margin_vcm extreme_min
+end
+echo "pm_vcm_deg = $&margin_vcm"
+echo "pm_bias_deg = $&extreme_min"
 .endc
 .end

@@ -1,4 +1,5 @@
 Bias start-up after a supply ramp
+.include circuits/top.spice
 
 .param ramp_us=1
 
@@ -6,52 +7,87 @@ Bias start-up after a supply ramp
 vsup vdd 0 pwl(0 0 {ramp_us*1u} {vdd})
 vramp ramp_mark 0 {ramp_us}
 
-xbias vdd 0 vb_rf vb_bleed ib_p ib_n vcm bias
+* RF port grounded through 50 ohm a side
+rport_p port_p 0 50
+rport_n port_n 0 50
 
-* transconductor gates behind R_p, drains on a quad switch
-xrp_p g_p vb_rf 0 sky130_fd_pr__res_high_po w=5 l=1.8
-xrp_n g_n vb_rf 0 sky130_fd_pr__res_high_po w=5 l=1.8
-xgm_p cs_p g_p 0 0 sky130_fd_pr__nfet_01v8 w=60 l=0.15 ad=17.4 as=17.4 pd=120.58 ps=120.58
-xgm_n cs_n g_n 0 0 sky130_fd_pr__nfet_01v8 w=60 l=0.15 ad=17.4 as=17.4 pd=120.58 ps=120.58
-xsw_p vdd vdd cs_p 0 sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xsw_n vdd vdd cs_n 0 sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58
+* quad frozen through the LO buffer's output resistance, high range
+rlo_p vdd lo_gate_p 55
+rlo_n lo_gate_n 0 55
+rtap_h vdd tap_high 100
+rtap_l tap_low 0 100
 
-* bleeders
-xbl_p cs_p vb_bleed vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58
-xbl_n cs_n vb_bleed vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58
-
-* follower input diodes
-xib_p ib_p ib_p 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xib_n ib_n ib_n 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-
-* R_b into an OTA input gate
-xrb vcm ota_in 0 sky130_fd_pr__res_high_po w=1.41 l=216
-xota ota_in ota_in 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* bias block with the loads that it has in the chain
+xmif port_p port_n lo_gate_p lo_gate_n tap_high tap_low if_p if_n vdd 0 mixer_if
+cadc_p if_p 0 1p
+cadc_n if_n 0 1p
 
 .tran 10n {ramp_us*1u+20u}
 
 .control
 set num_threads=1
+save v(vdd) v(xmif.vb_rf) v(xmif.xpath.vb_bleed) v(xmif.xpath.vcm) v(xmif.xpath.n0_p) v(xmif.xpath.n0_n) v(xmif.xpath.xbias.deg) i(v.xmif.xpath.vsense_p) i(v.xmif.xpath.vsense_n)
+save v(ramp_mark)
 echo "startup: ramp and 20 us of settling"
 run
 
-* reference current from the drop on the 2.0 kohm degeneration resistor
+* read the reference current on the 2.0 kohm degeneration resistor
 let ramp_end = v(ramp_mark)[0]*1e-6
-let iref = v(xbias.deg)/2006
-let final = iref[length(iref)-1]
-let deviation = abs(iref/final - 1)
-let outside = time*(deviation gt 0.05)
-let last_out = vecmax(outside)
-let settle = (last_out - ramp_end)*1e6
-if settle lt 0
-  let settle = 0
-end
-echo "startup: ramp ends at $&ramp_end s, final reference current $&final A"
+let iref = v(xmif.xpath.xbias.deg)/2006
+
+* settle each output to 5 % of its final value
+* The quad currents are read as the drops across their ladders, which return to vdd. A voltage that
+* ends below 0.1*vdd is held to 5 % of 0.1*vdd instead, so that a node resting near 0 V is not
+* judged against its own noise. Currents have no floor.
+set measure = 5
+let settle_from = ramp_end
+let settle_floor = 0
+let settle_wave = iref
+.include benches/lib/measure.inc
+let settle_ref = settle_time*1e6
+let final_ref = settle_final
+let settle_wave = i(v.xmif.xpath.vsense_p)
+.include benches/lib/measure.inc
+let settle_ib_p = settle_time*1e6
+let settle_wave = i(v.xmif.xpath.vsense_n)
+.include benches/lib/measure.inc
+let settle_ib_n = settle_time*1e6
+let settle_floor = 0.005*v(vdd)[length(time)-1]
+let settle_wave = v(vdd) - v(xmif.xpath.n0_p)
+.include benches/lib/measure.inc
+let settle_quad_p = settle_time*1e6
+let settle_wave = v(vdd) - v(xmif.xpath.n0_n)
+.include benches/lib/measure.inc
+let settle_quad_n = settle_time*1e6
+let settle_wave = v(xmif.vb_rf)
+.include benches/lib/measure.inc
+let settle_vb_rf = settle_time*1e6
+let settle_wave = v(xmif.xpath.vb_bleed)
+.include benches/lib/measure.inc
+let settle_vb_bleed = settle_time*1e6
+let settle_wave = v(xmif.xpath.vcm)
+.include benches/lib/measure.inc
+let settle_vcm = settle_time*1e6
+echo "settle_ref_us = $&settle_ref"
+echo "settle_ib_p_us = $&settle_ib_p"
+echo "settle_ib_n_us = $&settle_ib_n"
+echo "settle_quad_p_us = $&settle_quad_p"
+echo "settle_quad_n_us = $&settle_quad_n"
+echo "settle_vb_rf_us = $&settle_vb_rf"
+echo "settle_vb_bleed_us = $&settle_vb_bleed"
+echo "settle_vcm_us = $&settle_vcm"
+
+* take the latest output, the reference current included
+set measure = 4
+set extreme_names = ( settle_ref settle_ib_p settle_ib_n settle_quad_p settle_quad_n settle_vb_rf settle_vb_bleed settle_vcm )
+.include benches/lib/measure.inc
+let settle = extreme_max
+echo "startup: ramp ends at $&ramp_end s, final reference current $&final_ref A"
 
 * fail a bias that stays below half its lowest design current (17 uA at ss_cold)
-if final lt 8.5e-6
+if final_ref lt 8.5e-6
   echo "startup: the bias did not start"
-  let settle = (time[length(time)-1] - ramp_end)*1e6
+  let settle = (time[length(time)-1] - ramp_end)*1e6 + 0*settle
 end
 echo "settle_us = $&settle"
 .endc

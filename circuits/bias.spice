@@ -1,6 +1,8 @@
 * Constant-gm bias
+.include gm_ref.spice
 
 .subckt bias vdd vss vb_rf vb_bleed ib_p ib_n vcm
++ params: probe_beta=0 probe_dref=0 probe_bleed=0 probe_vcm=0 probe_gm=0
 
 * replica of one core side
 * Keep these sizes equal to the transconductor, bleeder and quad switch in the core. The quad current is the
@@ -9,26 +11,28 @@
 .param replica_ratio=6
 .param gm_w=60 gm_l=0.15 bleed_w=40 bleed_l=0.5 quad_w=20 quad_l=0.15
 
-* beta multiplier, vb_rf diode
-* 2 units of 1.5 um: 32 uA at tt, 1.0 mA in each transconductor
-xm1a vb_rf vb_rf vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xm1b vb_rf vb_rf vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+* beta multiplier, diode
+* 2 units of 1.5 um: 32 uA at tt
+xm1a vbeta vbeta vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xm1b vbeta vbeta vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 
 * beta multiplier, K = 4
-xm2a pbias vb_rf deg vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xm2b pbias vb_rf deg vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xm2c pbias vb_rf deg vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xm2d pbias vb_rf deg vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xm2e pbias vb_rf deg vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xm2f pbias vb_rf deg vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xm2g pbias vb_rf deg vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xm2h pbias vb_rf deg vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-* 2.0 kohm, sized by simulation at tt for 1.0 mA in the transconductor
+xm2a pbias vbeta deg vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xm2b pbias vbeta deg vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xm2c pbias vbeta deg vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xm2d pbias vbeta deg vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xm2e pbias vbeta deg vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xm2f pbias vbeta deg vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xm2g pbias vbeta deg vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xm2h pbias vbeta deg vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+* 2.0 kohm, 32 uA at tt
 xrdeg deg vss vss sky130_fd_pr__res_high_po w=1.41 l=7.5
 
 * pmos mirror
 xm3 pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xm4 vb_rf pbias vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xm4 vbeta pbias_probe vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+* loop-gain probe, diode side to mirror gate
+vprobe_beta pbias_probe pbias dc 0 ac {probe_beta}
 
 * decoupling
 xcpbias pbias vdd sky130_fd_pr__cap_mim_m3_1 w=16 l=16
@@ -36,21 +40,26 @@ xcpbias pbias vdd sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 xcvbrf vb_rf vss sky130_fd_pr__cap_mim_m3_1 w=40 l=40
 
 * start-up
-* The sense device is a unit of the vb_rf diode, so the pull-down on pbias is released only once the loop carries
-* several times the pull-up current. Do not move the injector between pbias and vb_rf, because it would tie the two
-* nodes together and can hold the loop near zero current at ss_cold.
+* The sense device is a unit of the beta multiplier's diode, so the pull-down on pbias is released only once
+* the loop carries several times the pull-up current. Do not move the injector between pbias and vbeta,
+* because it would tie the two nodes together and can hold the loop near zero current at ss_cold.
 xsu1 su vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xsu2 su vb_rf vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xsu2 su vbeta vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 xsu3 pbias su vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* transconductor bias, gm held at 4.5 / (4 R_unit) of the ladder's poly
+xgmref vdd vss pbias vb_rf gm_ref probe={probe_gm}
 
 * threshold-referenced current, 13.4 uA at tt
 * The quad current is taken from here, not from the beta multiplier, because it must stay within 0.3 to 0.4 mA
-* while the transconductor current moves from 0.5 to 2 mA over the corners.
+* while the transconductor current moves with gm over the corners.
 xm5 dref pbias vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xma dref gref vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xmc pflat dref vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmp pflat pflat vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xmb gref pflat vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xmb gref pflat_probe vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
+* loop-gain probe, diode side to mirror gate
+vprobe_dref pflat_probe pflat dc 0 ac {probe_dref}
 * 39.9 kohm, sized by simulation at tt for 0.35 mA in the quad
 xrref gref vss vss sky130_fd_pr__res_high_po w=1.41 l=172
 * 4 pF makes dref the dominant pole of this loop. With 0.5 pF the loop oscillates near 35 MHz.
@@ -62,7 +71,9 @@ xib_n ib_n pflat vdd vdd sky130_fd_pr__pfet_01v8 w=8.9 l=0.5 ad=2.581 as=2.581 p
 
 * replica of transconductor, bleeder and quad switch
 xrgm rs vb_rf vss vss sky130_fd_pr__nfet_01v8 w={gm_w/replica_ratio} l={gm_l} ad={0.29*gm_w/replica_ratio} as={0.29*gm_w/replica_ratio} pd={2*gm_w/replica_ratio+0.58} ps={2*gm_w/replica_ratio+0.58}
-xrbleed rs vb_bleed vdd vdd sky130_fd_pr__pfet_01v8 w={bleed_w/replica_ratio} l={bleed_l} ad={0.29*bleed_w/replica_ratio} as={0.29*bleed_w/replica_ratio} pd={2*bleed_w/replica_ratio+0.58} ps={2*bleed_w/replica_ratio+0.58}
+xrbleed rs vb_bleed_probe vdd vdd sky130_fd_pr__pfet_01v8 w={bleed_w/replica_ratio} l={bleed_l} ad={0.29*bleed_w/replica_ratio} as={0.29*bleed_w/replica_ratio} pd={2*bleed_w/replica_ratio+0.58} ps={2*bleed_w/replica_ratio+0.58}
+* loop-gain probe, decoupled side to replica gate
+vprobe_bleed vb_bleed_probe vb_bleed dc 0 ac {probe_bleed}
 xrquad rd vdd rs vss sky130_fd_pr__nfet_01v8 w={quad_w/replica_ratio} l={quad_l} ad={0.29*quad_w/replica_ratio} as={0.29*quad_w/replica_ratio} pd={2*quad_w/replica_ratio+0.58} ps={2*quad_w/replica_ratio+0.58}
 
 * quad target plus cascode current
@@ -104,7 +115,9 @@ xcvcm vcm_ref vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 * The followers' R_b currents after an n0 step flow into vcm. Behind the 75 kohm divider they
 * took about 0.5 us to settle, so a unity-gain OTA with the followers' own input stage drives vcm.
 xbuf_in vbuf_d vcm_ref vbuf_t vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xbuf_fb vcm vcm vbuf_t vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xbuf_fb vcm vcm_probe vbuf_t vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* loop-gain probe, output to inverting gate
+vprobe_vcm vcm_probe vcm dc 0 ac {probe_vcm}
 xbuf_ld vbuf_d vbuf_d vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xbuf_lo vcm vbuf_d vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * about 40 uA, so vcm sees a few kohm

@@ -1,12 +1,17 @@
-* Mixer top level with estimated wire loads
+* Mixer top level with estimated wire loads outside the core
 
 * gate to ADC pin, shared by the chain and the frozen-quad benches
 .subckt mixer_ifpath g_p g_n lo_gate_p lo_gate_n tap_high tap_low if_p if_n vb_rf vdd vss
 + params: probe_p=0 probe_n=0
 xcore g_p g_n lo_gate_p lo_gate_n tap_high tap_low n0_p n0_n vb_bleed vdd vss mixer_core
-xfollow_p n0_p if_p vdd vss vcm ib_p follower probe={probe_p}
-xfollow_n n0_n if_n vdd vss vcm ib_n follower probe={probe_n}
+xfollow_p n0_p if_p vdd vss vcm ib_follow_p follower probe={probe_p}
+xfollow_n n0_n if_n vdd vss vcm ib_follow_n follower probe={probe_n}
 xbias vdd vss vb_rf vb_bleed ib_p ib_n vcm bias
+
+* bench hooks: follower bias ammeters and an AC current into vcm, both zero in use
+vsense_p ib_p ib_follow_p dc 0
+vsense_n ib_n ib_follow_n dc 0
+iinject_vcm vss vcm dc 0 ac 0
 
 * gate wires from the off-core match
 cwire_gp g_p vss 20f
@@ -16,9 +21,9 @@ cwire_gn g_n vss 20f
 cwire_n0p n0_p vss 15f
 cwire_n0n n0_n vss 15f
 
-* bias lines across the core
+* bias lines from the bias block
+* vb_bleed's run across the core is in the core's extracted layout, so it has no estimate here.
 cwire_vbrf vb_rf vss 30f
-cwire_vbbl vb_bleed vss 30f
 cwire_vcm vcm vss 20f
 
 * follower outputs to the ADC pins

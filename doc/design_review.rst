@@ -174,3 +174,130 @@ Second review
        held at ss_cold (3.9 dB). With the present ones it holds at ff_hot (1.23 dB) and not at
        tt (0.70 dB) or ss_cold (0.61 dB).
      - open (listed)
+
+Third review
+------------
+
+The first five rows are the repairs of the first release. Rows G1 to G4 come from the review of the
+gm reference plan, which was read by a reviewer who had no part in it and who got only the plan and
+the specification. The reviewer checked its claims by hand and with small ngspice decks of the plan's
+circuit on the kit. Figures are from the schematic unless a row says otherwise. The stability, startup
+and ifbw figures with the gm reference were made by ``signoff sim signoff/mixer.toml BENCH`` and
+``signoff sim crossings/crossings.toml BENCH`` after the last change to circuits/gm_ref.spice unless
+a row names another run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 26 22 10
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Status
+   * - R3.1
+     - The vcm buffer and the bias block's own loops had no phase margin figure, so an unstable
+       bias loop would pass every row.
+     - serious
+     - The stability bench breaks the beta multiplier, the gm reference, the dref reference and
+       the vb_bleed replica loop at a gate each, and the vcm buffer by Middlebrook's method, all
+       with the loads of mixer_if. A loop below unity reads 180 deg and says so.
+     - stability bench, rows stability_vcm and stability_bias at every corner. The worst-of and
+       below-unity rules are tested in tests/measure.sh with unequal values in both orders and
+       garbled inputs.
+     - covered
+   * - R3.2
+     - startup.settle_us read only the reference current, so a slow vcm buffer or replica loop was
+       hidden. At tt after a 1 us ramp the reference settles by the end of the ramp while the
+       quad currents take 1.1 us.
+     - serious
+     - settle_us is the latest time at which vb_rf, vb_bleed, ib_p, ib_n, vcm, the reference
+       current or a quad current is more than 5 % from its final value.
+     - startup bench at both ramps, the no_startup fault, tests/measure.sh for the latest-of.
+     - covered
+   * - R3.3
+     - The ladder unit (res_high_po, w = 2 um) had a width that the kit's generator cannot draw.
+     - serious
+     - Every ladder unit is sky130_fd_pr__res_high_po_2p85 with l = 4.92 um (704 ohm at tt).
+     - range_step at every corner, core_range_step on the drawn core, LVS.
+     - covered
+   * - R3.4
+     - The high-range gain followed the MOS corner, because the beta multiplier's current hardly
+       follows its resistor at L = 0.15 um. The frozen-quad gain (ifbw.gain_10mhz_db) read 14.0
+       to 18.1 dB over the corners and crossings, and 13.1 to 17.3 dB over 10 mismatch samples at
+       tt.
+     - serious
+     - A gm reference loop (circuits/gm_ref.spice) sets vb_rf so that a replica finger's gm is
+       4.5 over four ladder units, so gm R_ladder is a ratio of one poly. The frozen-quad gain now
+       reads 14.9 to 16.3 dB over the corners and crossings and 15.3 to 16.7 dB over the same
+       10 samples. The transconductor current is 0.65 mA at ss_cold and 1.35 mA at ff_hot.
+     - ifbw and chain at every corner, doc/crossings.md, ``signoff sim signoff/mixer.toml ifbw
+       --corner tt --samples 10`` before and after.
+     - covered. low_range_compression stays open (three attempts in doc/failures/).
+   * - R3.5
+     - The chain measured the high range inside the 32 cycles after reset during which settling is
+       high, against the README's rule.
+     - moderate
+     - The high window opens 720 ns after the start and the low window 720 ns after the select
+       change, each after settling falls. The chain prints settling's peak in each window and no
+       gain if it is high there.
+     - chain at every corner (settling_in_high_v, settling_in_low_v).
+     - covered
+   * - R3.6
+     - With 8 uA of reference current in a dead bias block, every bias loop reads below unity and
+       would pass with 180 deg.
+     - moderate
+     - The stability bench prints no bias or vcm margin when the reference current is below
+       8.5 uA at its operating point.
+     - stability bench
+     - covered
+   * - R3.7
+     - The beta multiplier's 1.5 um devices set vb_rf directly, so their mismatch moved the
+       transconductor current from 0.56 to 1.03 mA over four samples at tt.
+     - serious
+     - The gm reference sets vb_rf from two 10 um replica fingers against a poly ratio.
+     - ifbw with 10 mismatch samples (R3.4), range_step_mismatch.
+     - covered
+   * - G1
+     - An NMOS follower from the error node to vb_rf cannot reach the 0.84 V that ss_cold needs
+       at 1.62 V and -40 C, so the loop hits the supply and the gain collapses (4.5 to 7.3 dB by
+       the reviewer's estimate).
+     - serious
+     - The error node drives a PMOS current into a diode-connected NMOS at vb_rf, as the beta
+       multiplier did.
+     - ifbw and chain at ss_cold and at the crossing ss, 1.62 V, -40 C.
+     - covered
+   * - G2
+     - With one replica drain on a PMOS diode and the other behind a cascode, the two replica
+       drains differ by about 0.2 V and the comparison's current sources lose their headroom, so
+       the loop settled 2.2 to 2.5 dB low.
+     - serious
+     - No cascodes. Both replica drains sit one PMOS Vsg below vdd, xda as a diode and xdy as its
+       mirror, and the vb_rf driver runs at xda's current density so that y rests near da. The
+       replica drains still sit 0.25 to 0.3 V below the core's cs, and the loop gain is 10 to 21 dB,
+       so the core's gm is 11.1 mS at tt against 9.6 mS for 6 m / R_r. This offset is in the
+       gain budget and varies by less than 1.5 dB over the corners and crossings.
+     - ifbw at every corner and crossing, op runs of the schematic for gm and the drains.
+     - covered
+   * - G3
+     - Replica mismatch: sigma of (I_A - I_B)/dV is 10 % at dV = 50 mV (reviewer's 60 samples).
+     - moderate
+     - dV is 90 mV at tt, so the error is about halved. The gain spread of R3.4 includes it.
+     - ifbw with 10 mismatch samples at tt.
+     - covered
+   * - G4
+     - The plan's expected figures were off: 0.67 mA at ss_cold, not 0.85 mA, and a loop
+       transconductance near 0.54 mS, not 0.3 mS.
+     - minor
+     - None needed. The built loop's crossover (7 to 12 MHz) comes from the stability bench.
+     - stability bench
+     - noted
+   * - R3.8
+     - The gm reference loop missed 50 deg (45.7 deg at tt) once the match's 8 pF DC blocks on the
+       gates loaded vb_rf through R_p.
+     - serious
+     - The vb_rf diode carries 0.2 mA (1/5 of a side) and y carries 12 pF
+       (doc/failures/bias_loops.md).
+     - stability bench at every corner and crossing, row stability_bias.
+     - covered

@@ -47,8 +47,39 @@ near "$out/known.log" case_pm 52.56 1
 near "$out/known.log" case_fu_mhz 78.61e6 1e6
 near "$out/known.log" case_pm_negated 232.56 1
 
+# run the loop, extreme and settling deck
+echo "running measure_known_loops"
+if ! ngspice -b tests/cases/measure_known_loops.sp >"$out/known_loops.log" 2>&1; then
+  check measure_known_loops "ngspice exited non-zero"
+fi
+grep -q -i "error" "$out/known_loops.log" && check measure_known_loops_clean "ngspice printed an error"
+near "$out/known_loops.log" case_loop_pm 52.56 1
+near "$out/known_loops.log" case_loop_fu_mhz 78.61e6 1e6
+near "$out/known_loops.log" case_below_pm 180 0.001
+near "$out/known_loops.log" case_below_fu 0 0.001
+near "$out/known_loops.log" case_below_dc_db -6.02 0.01
+near "$out/known_loops.log" case_below_negated_pm 180 0.001
+near "$out/known_loops.log" case_latch_pm -60 1
+near "$out/known_loops.log" case_latch_fu_mhz 1.732e6 0.02e6
+near "$out/known_loops.log" case_min_forward 47.5 0.001
+near "$out/known_loops.log" case_max_forward 63.25 0.001
+near "$out/known_loops.log" case_min_reverse 47.5 0.001
+near "$out/known_loops.log" case_max_reverse 63.25 0.001
+near "$out/known_loops.log" case_min_spread 30 0.001
+near "$out/known_loops.log" case_max_spread 70 0.001
+near "$out/known_loops.log" case_settle_up_us 2.996 0.02
+near "$out/known_loops.log" case_settle_down_us 4.593 0.02
+
+# check that the below-unity rule says so in the log
+if grep -q "half-gain loop gain stays below unity, margin 180" "$out/known_loops.log"; then
+  check below_unity_message ok
+else
+  check below_unity_message "no below-unity line"
+fi
+
 # run the decks whose input is missing or garbled: no figure may come out
-for name in measure_missing measure_garbled; do
+for name in measure_missing measure_garbled measure_loop_missing measure_loop_real measure_loop_above \
+  measure_extreme_missing measure_extreme_complex measure_settle_ac; do
   echo "running $name"
   ngspice -b "tests/cases/$name.sp" >"$out/$name.log" 2>&1
   value=$(awk '$1 ~ /^case_/ && $2 == "=" && NF == 3 {print $3}' "$out/$name.log")

@@ -1,10 +1,17 @@
 * Measurement library, included inside a .control block
 * measure = 1: DFT of dft_in at dft_freq, sampled at the uniform times dft_time over whole periods -> dft_amp, dft_phase (deg)
 * measure = 2: phase margin of the complex loop gain pm_loop in an AC plot -> pm_deg, pm_fu (Hz)
+* measure = 3: margin of pm_loop at its worst 0 dB crossing, 180 when it stays below unity -> pm_deg, pm_fu (Hz, 0 without a crossing), pm_dc_db
+* measure = 4: least and greatest value over the real vectors named in the list extreme_names -> extreme_min, extreme_max
+* measure = 5: last time after settle_from at which settle_wave is outside 5 % of its final value, or outside settle_floor
+*              when that is wider -> settle_final, settle_time (s)
 
 * clear old results, because a failed let or meas keeps them
 unlet dft_amp dft_phase dft_re dft_im dft_cos dft_sin dft_points
-unlet pm_deg pm_fu pm_ph pm_mag pm_phase
+unlet pm_deg pm_fu pm_ph pm_mag pm_phase pm_points pm_sweep pm_imag pm_dc_db pm_lo pm_hi pm_cross pm_step
+unlet pm_at pm_wrapped pm_candidate pm_any pm_logf pm_crossing_hz
+unlet extreme_min extreme_max extreme_next extreme_listed extreme_read extreme_imag
+unlet settle_points settle_final settle_band settle_out settle_time
 
 * correlate at one frequency over whole periods; the last point repeats the first phase, so it is dropped
 if $measure = 1
@@ -24,4 +31,98 @@ if $measure = 2
   meas ac pm_fu when pm_mag=0 fall=1
   meas ac pm_ph find pm_phase at=pm_fu
   let pm_deg = 180 + pm_ph
+end
+
+* interpolate every 0 dB crossing and keep the worst margin
+* The margin is folded into (-180, 180], so a loop whose gain is negative at DC (positive feedback) is read
+* against the same -1 point. A loop that never reaches unity gets 180. One that stays above it is undecided.
+if $measure = 3
+  let pm_points = length(pm_loop)
+  let pm_sweep = length(frequency)
+  let pm_imag = vecmax(abs(pm_loop) - abs(real(pm_loop)))
+  let pm_mag = db(pm_loop)
+  let pm_phase = 180/pi*cph(pm_loop)
+  let pm_dc_db = pm_mag[0]
+  let pm_lo = pm_mag[0,pm_points-2]
+  let pm_hi = pm_mag[1,pm_points-1]
+  let pm_cross = (pm_lo ge 0) ne (pm_hi ge 0)
+  let pm_step = pm_cross*pm_lo/(pm_lo - pm_hi + 1 - pm_cross)
+  let pm_at = pm_phase[0,pm_points-2] + pm_step*(pm_phase[1,pm_points-1] - pm_phase[0,pm_points-2]) + 180
+  let pm_wrapped = pm_at - 360*ceil((pm_at - 180)/360)
+  let pm_candidate = pm_cross*pm_wrapped + (1 - pm_cross)*180
+  let pm_deg = vecmin(pm_candidate) + 0*pm_sweep
+  let pm_any = vecmax(pm_cross)
+  let pm_logf = log10(real(frequency))
+  let pm_crossing_hz = 10^(pm_logf[0,pm_points-2] + pm_step*(pm_logf[1,pm_points-1] - pm_logf[0,pm_points-2]))
+  let pm_fu = vecmax(pm_cross*(pm_candidate eq pm_deg)*pm_crossing_hz)
+
+  * check the input before any figure is used
+  if pm_sweep ne pm_points
+    echo "measure: error, pm_loop does not belong to the AC sweep"
+    unlet pm_deg pm_fu
+  end
+  if pm_imag eq 0
+    echo "measure: error, pm_loop is not a complex loop gain"
+    unlet pm_deg pm_fu
+  end
+  if pm_any eq 0
+    if pm_dc_db ge 0
+      echo "measure: error, $loop_name loop gain stays above unity over the whole sweep"
+      unlet pm_deg pm_fu
+    else
+      echo "measure: $loop_name loop gain stays below unity, margin 180"
+    end
+  end
+end
+
+* fold every named vector into the least and greatest value
+* A name that does not resolve leaves extreme_read short of extreme_listed, which voids both results. Complex
+* vectors are found by their magnitude, because ngspice's imag() returns the values of a real vector unchanged.
+if $measure = 4
+  let extreme_listed = 0
+  let extreme_read = 0
+  let extreme_imag = 0
+  let extreme_min = 1e30
+  let extreme_max = -1e30
+  foreach extreme_name $extreme_names
+    unlet extreme_next
+    let extreme_listed = extreme_listed + 1
+    let extreme_next = $extreme_name
+    let extreme_read = extreme_read + 1 + 0*length(extreme_next)
+    let extreme_imag = extreme_imag + vecmax(abs(extreme_next) - abs(real(extreme_next)))
+    let extreme_min = vecmin(real(extreme_next)*(real(extreme_next) lt extreme_min) + extreme_min*(real(extreme_next) ge extreme_min))
+    let extreme_max = vecmax(real(extreme_next)*(real(extreme_next) gt extreme_max) + extreme_max*(real(extreme_next) le extreme_max))
+  end
+
+  * check the input before any figure is used
+  if extreme_read ne extreme_listed
+    echo "measure: error, not every vector in extreme_names exists"
+    unlet extreme_min extreme_max
+  end
+  if extreme_listed eq 0
+    echo "measure: error, extreme_names is empty"
+    unlet extreme_min extreme_max
+  end
+  if extreme_imag ne 0
+    echo "measure: error, a vector in extreme_names is complex"
+    unlet extreme_min extreme_max
+  end
+end
+
+* find the last sample outside the band around the final value
+if $measure = 5
+  let settle_points = length(settle_wave)
+  let settle_final = settle_wave[settle_points-1] + 0*length(time)
+  let settle_band = 0.05*abs(settle_final)
+  let settle_band = settle_floor*(settle_floor gt settle_band) + settle_band*(settle_floor le settle_band)
+  let settle_out = time*(abs(settle_wave - settle_final) gt settle_band)
+  let settle_time = vecmax(settle_out) - settle_from
+  * clip at 0 through abs(), so a settled output reads 0 and not -0
+  let settle_time = abs(settle_time)*(settle_time gt 0)
+
+  * check the input before any figure is used
+  if length(time) ne settle_points
+    echo "measure: error, settle_wave does not belong to the transient"
+    unlet settle_final settle_time
+  end
 end

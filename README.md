@@ -76,7 +76,7 @@ A stopped LO leaves each LO chain at its trip point or at a rail, and the quad m
 | mixer_core | circuits/core.spice | transconductor with bleeders, quad, two ladders, four tap switches and their drivers |
 | lo_buffer | circuits/lo_buffer.spice | two self-biased inverter chains |
 | follower | circuits/follower.spice | n0 filter capacitor, C_c, R_b, two-stage Miller OTA in unity gain |
-| bias | circuits/bias.spice | beta multiplier with start-up, replicas for vb_rf and vb_bleed, follower currents, buffered vcm |
+| bias | circuits/bias.spice, circuits/gm_ref.spice | beta multiplier with start-up, gm reference loop for vb_rf, replica loop for vb_bleed, follower currents, buffered vcm |
 | range_ctrl | rtl/range_ctrl.sv | synchronisers, decoder, make-before-break, settling counter |
 | mixer_top | circuits/top.spice | the cells above with estimated wire loads |
 
