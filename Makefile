@@ -17,18 +17,24 @@ $(VVP): rtl/range_ctrl.sv
 
 # run the whole chain at the typical corner and print its figures
 chain: rtl
-	$(SIGNOFF) sim $(CONFIG) chain --corner tt
+	$(SIGNOFF) sim $(CONFIG) chain --corner tt --samples 0
 
 # measurement library tests
 measure:
 	bash tests/measure.sh
 
-# every check of both configurations, the drawn core first
+# every check of the three configurations: the drawn core first, then the mixer with the
+# crossing run beside it (its log is printed after the mixer's)
 signoff: rtl layout
 	@start=$$(date +%s); status=0; \
 	$(SIGNOFF) run signoff/core.toml || status=1; \
 	echo "signoff: core done after $$(( $$(date +%s) - start )) s"; \
+	rm -f build/crossing_run.log build/crossing_run.rc; \
+	( $(SIGNOFF) run signoff/crossing.toml >build/crossing_run.log 2>&1; echo $$? >build/crossing_run.rc ) & \
 	$(SIGNOFF) run $(CONFIG) || status=1; \
+	wait; \
+	cat build/crossing_run.log; \
+	[ "$$(cat build/crossing_run.rc 2>/dev/null)" = 0 ] || { echo "signoff: the crossing run failed"; status=1; }; \
 	echo "signoff: wall time $$(( $$(date +%s) - start )) s"; \
 	exit $$status
 

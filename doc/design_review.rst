@@ -178,7 +178,7 @@ Second review
 Third review
 ------------
 
-The first five rows are the repairs of the first release. Rows G1 to G4 come from the review of the
+Rows R3.1 to R3.5 are the repairs of the first release, and R3.6 to R3.8 were found while they were built. Rows G1 to G4 come from the review of the
 gm reference plan, which was read by a reviewer who had no part in it and who got only the plan and
 the specification. The reviewer checked its claims by hand and with small ngspice decks of the plan's
 circuit on the kit. Figures are from the schematic unless a row says otherwise. The stability, startup
@@ -230,8 +230,10 @@ a row names another run.
      - serious
      - A gm reference loop (circuits/gm_ref.spice) sets vb_rf so that a replica finger's gm is
        4.5 over four ladder units, so gm R_ladder is a ratio of one poly. The frozen-quad gain now
-       reads 14.9 to 16.3 dB over the corners and crossings and 15.3 to 16.7 dB over the same
-       10 samples. The transconductor current is 0.65 mA at ss_cold and 1.35 mA at ff_hot.
+       reads 15.60 to 16.22 dB over the corners (extracted core, CI run of make test), 14.86 to
+       15.92 dB over the crossings (schematic, doc/crossings.md) and 15.42 to 16.49 dB over the
+       same 10 samples (extracted core, ``signoff sim signoff/mixer.toml ifbw --corner tt
+       --samples 10``). The transconductor current is 0.65 mA at ss_cold and 1.35 mA at ff_hot.
      - ifbw and chain at every corner, doc/crossings.md, ``signoff sim signoff/mixer.toml ifbw
        --corner tt --samples 10`` before and after.
      - covered. low_range_compression stays open (three attempts in doc/failures/).
@@ -290,7 +292,9 @@ a row names another run.
      - The plan's expected figures were off: 0.67 mA at ss_cold, not 0.85 mA, and a loop
        transconductance near 0.54 mS, not 0.3 mS.
      - minor
-     - None needed. The built loop's crossover (7 to 12 MHz) comes from the stability bench.
+     - None needed. The built loop's crossover, from the stability bench, is 5.4 to 9.5 MHz at
+       the corners (extracted core, CI run of make test) and 5.8 to 6.9 MHz at the crossings
+       (schematic, doc/crossings.md).
      - stability bench
      - noted
    * - R3.8

@@ -17,8 +17,8 @@ figure() {
 # run the four simulations side by side
 echo "preroll: chain at tt with the CI pre-roll and with 1.5 us"
 echo "preroll: supply at tt, mismatch samples 1 and 2, with the CI pre-roll and with 1.2 us"
-signoff sim signoff/mixer.toml chain --corner tt --out "$out/chain_short" >"$out/chain_short.log" 2>&1 &
-signoff sim signoff/mixer.toml chain --corner tt --at preroll_ns=1500 --out "$out/chain_long" >"$out/chain_long.log" 2>&1 &
+signoff sim signoff/mixer.toml chain --corner tt --samples 0 --out "$out/chain_short" >"$out/chain_short.log" 2>&1 &
+signoff sim signoff/mixer.toml chain --corner tt --samples 0 --at preroll_ns=1500 --out "$out/chain_long" >"$out/chain_long.log" 2>&1 &
 signoff sim signoff/mixer.toml supply --corner tt --samples 2 --out "$out/supply_short" >"$out/supply_short.log" 2>&1 &
 signoff sim signoff/mixer.toml supply --corner tt --samples 2 --at preroll_ns=1200 --out "$out/supply_long" >"$out/supply_long.log" 2>&1 &
 wait
@@ -28,7 +28,7 @@ cat "$out"/*.log
 {
   echo "# Pre-roll agreement"
   echo
-  echo "Written by scripts/preroll.sh (make preroll) on $(date -u +%Y-%m-%d). Schematic, typical corner."
+  echo "Written by scripts/preroll.sh (make preroll) on $(date -u +%Y-%m-%d). Typical corner, mixer_core extracted from its layout with wiring capacitance, the other cells from the schematic."
   echo
   echo "| Figure | CI pre-roll | Long pre-roll | Difference | Allowed |"
   echo "|---|---|---|---|---|"

@@ -13,28 +13,42 @@ sel_high, sel_low, clk, rst_n --> range_ctrl --------------+--> settling
 
 ## Results
 
-Every figure below comes from the schematic (no layout is drawn yet), simulated by `signoff run signoff/mixer.toml` in ngspice at the corners tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, high R and C) and ff_hot (ff, 1.98 V, 85 C, low R and C). The run is the one that `make test` makes. A row that misses is listed in signoff/pending.
+![The drawn mixer_core: the two ladders' units interleaved in one row at the top, the tap switches and drivers beside them, the quad below, and the transconductor with its bleeders at the bottom](doc/layout.png)
 
-| Row | Limit | tt | ss_cold | ff_hot | Status |
-|---|---|---|---|---|---|
-| Conversion gain, high range (chain.gain_high_db) | at least 12 dB | 16.76 | 16.06 | 16.12 | met |
-| Range step, high to low (chain.range_step_db) | 11.5 to 12.5 dB | 11.89 | 11.88 | 11.81 | met |
-| IF frequency (chain.if_freq_mhz) | 9.9 to 10.1 MHz | 10.01 | 10.02 | 10.00 | met |
-| Power, LO running (chain.power_mw) | at most 16 mW at tt | 9.83 | | | met |
-| Supply rejection, worst of 10 mismatch samples (supply.psrr_db) | at least 30 dB | 54.2 | | | met |
-| S11 at 2.44 GHz (s11.s11_db) | at most -6 dB | -36.0 | -20.5 | -22.5 | met |
-| IF -3 dB bandwidth, high range (ifbw.bw_high_mhz) | at least 30 MHz | 137 | 113 | 168 | met |
-| Follower phase margin, each side (stability.pm_pos_deg, pm_neg_deg) | at least 50 deg | 74.0 | 80.5 | 69.4 | met |
-| Bias start-up after 1 and 100 us ramps, worst (startup.settle_us) | at most 5 us | 0 | 0.105 | 0 | met |
-| DSB noise figure, estimate (noise.nf_dsb_db, stretch) | at most 15 dB | 20.1 | 19.4 | 21.1 | missed |
-| IIP3, from the model (stretch) | at least -15 dBm | | | | model not built |
-| Low-range compression at -15 dBm (compress.compression_low_db, own row) | at most 1 dB | 0.70 | 0.61 | 1.23 | missed at ff_hot |
+The figures below come from one run of `make test` in CI on a clean clone (`signoff run signoff/core.toml`, then `signoff run signoff/mixer.toml`), on 2026-12-25, in ngspice 45 at the corners tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, high R and C) and ff_hot (ff, 1.98 V, 85 C, low R and C). In that run every bench simulates mixer_core as extracted from its drawn layout by Magic, with the wiring's capacitance (parasitics "c", no wire resistance), and every other cell (rf_match, lo_buffer, followers, bias) from its schematic with the estimated wire loads of circuits/top.spice. The Source column says which. A row that misses is listed in signoff/pending.
 
-The sign-off run that made these figures took 693 s of wall time on 8 cores while another simulation shared the machine, and inside a CI run of `make test` on a clean clone, with nothing else running, it took 554 s. Power at ss_cold and ff_hot is 6.2 and 16.6 mW, and the limit applies at tt only.
+| Row | Limit | tt | ss_cold | ff_hot | Source | Status |
+|---|---|---|---|---|---|---|
+| Conversion gain, high range (chain.gain_high_db) | at least 12 dB | 15.99 | 17.02 | 14.61 | extracted core | met |
+| Range step, high to low (chain.range_step_db) | 11.5 to 12.5 dB | 11.85 | 11.80 | 11.79 | extracted core | met |
+| Range step over 10 mismatch samples at tt (range_step_mismatch, own row) | 11.5 to 12.5 dB | 11.79 to 11.91 | | | extracted core | met |
+| Range step of the drawn core alone (core.range_step_db, core_range_step) | 11.5 to 12.5 dB | 11.94 | 11.96 | 11.85 | extracted core | met |
+| IF frequency (chain.if_freq_mhz) | 9.9 to 10.1 MHz | 10.00 | 10.00 | 10.00 | extracted core | met |
+| Power, LO running (chain.power_mw) | at most 16 mW at tt | 10.77 | | | extracted core | met |
+| Supply rejection, worst of 10 mismatch samples (supply.psrr_db) | at least 30 dB | 50.2 | | | extracted core | met |
+| S11 at 2.44 GHz (s11.s11_db) | at most -6 dB | -30.1 | -18.9 | -22.9 | extracted core | met |
+| IF -3 dB bandwidth, high range (ifbw.bw_high_mhz) | at least 30 MHz | 135 | 111 | 164 | extracted core | met |
+| Follower phase margin, each side (stability.pm_pos_deg, pm_neg_deg) | at least 50 deg | 74.0 | 80.5 | 69.4 | extracted core | met |
+| vcm buffer phase margin (stability.pm_vcm_deg) | at least 50 deg | 106.6 | 104.8 | 107.4 | extracted core | met |
+| Bias loops, worst phase margin (stability.pm_bias_deg) | at least 50 deg | 68.3 | 71.6 | 66.1 | extracted core | met |
+| Bias start-up after 1 and 100 us ramps, latest of every bias output (startup.settle_us) | at most 5 us | 1.08 | 2.05 | 0.57 | extracted core | met |
+| DSB noise figure, estimate (noise.nf_dsb_db, stretch) | at most 15 dB | 20.3 | 19.0 | 21.5 | extracted core | missed |
+| IIP3, from the model (stretch) | at least -15 dBm | | | | | model not built |
+| Low-range compression at -15 dBm (compress.compression_low_db, own row) | at most 1 dB | 0.52 | 1.11 | 0.79 | extracted core | missed at ss_cold, out of reach |
+
+The drawn core measures 7502 um² and carries 431 fF of extracted wiring capacitance; it passes DRC and LVS against circuits/core.spice in the same run, and the planted layout fault (tests/faults/layout_wrong_unit.patch, one ladder unit wired to the wrong node) fails LVS. The mixer sign-off run took 1444 s of wall time on 8 cores, and the whole CI run (`.ci/run`) 1445 s, with nothing else running. Power at ss_cold and ff_hot is 7.4 and 15.9 mW, and the limit applies at tt only.
+
+At the crossing ss, 1.62 V, 85 C, high R and C, signoff/crossing.toml holds the project's own rows for the chain with the extracted core: IF frequency 10.00 MHz, high-range gain 16.52 dB and range step 11.88 dB, all met (`signoff run signoff/crossing.toml`, CRUN).
+
+The high-range gain is set by a gm reference loop (circuits/gm_ref.spice), which holds the transconductor's gm at a fixed multiple of 1/R of the ladder's poly. Over the four crossings of process, supply, temperature and passives in doc/crossings.md (schematic) it reads 14.24 to 17.25 dB, against 12.98 to 19.63 dB with the first release's beta multiplier.
+
+### Mismatch
+
+The mismatch rows (psrr and range_step_mismatch) run 10 fixed-seed samples at tt with the kit's mismatch switch (MC_MM_SWITCH = 1) on. In these models that draws mismatch for every nfet_01v8 and pfet_01v8, for the body and the contact heads of every res_high_po unit (its Pelgrom term and end term), and for the MIM capacitors; the matching coil is an ideal inductor with its loss and has no draw. Over the 10 samples the range step reads 11.79 to 11.91 dB and the high-range gain 15.13 to 17.51 dB. The differential IF carries an untrimmed DC offset; its worst over the same 10 samples is 14.2 mV (chain.if_offset_mv, sample 10, high range). It has no limit.
 
 ## Running it
 
-You need the tools of this machine kind: ngspice 45 with XSPICE and its Icarus co-simulation (ivlng), Icarus Verilog 13, GNU make, the SKY130 PDK under `$PDK_ROOT`, and `signoff`, the project's sign-off tool. `signoff` runs every bench at every corner and judges each figure against signoff/mixer.limits.toml. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
+You need the tools of this machine kind: ngspice 45 with XSPICE and its Icarus co-simulation (ivlng), Icarus Verilog 13, Magic 8.3 and Netgen 1.5 (layout, extraction and LVS), KLayout's Python module for the layout picture, GNU make, the SKY130 PDK under `$PDK_ROOT`, and `signoff`, the project's sign-off tool. `signoff` runs every bench at every corner and judges each figure against signoff/mixer.limits.toml, and checks the drawn core (DRC, LVS, extraction and its own bench) against signoff/core.limits.toml. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
 
 To run the whole chain at the typical corner and print its figures:
 
@@ -48,7 +62,7 @@ To run the tests (this is what CI calls):
 make test
 ```
 
-`make test` compiles the range control, runs the measurement library's tests and then `signoff run signoff/mixer.toml`, and prints the sign-off run's wall time. `make preroll` repeats the chain with a 1.5 us pre-roll and one supply sample with a 1.2 us pre-roll, and writes their agreement with the CI runs to doc/preroll.md.
+`make test` compiles the range control, runs the measurement library's tests, draws the core with `make layout`, and then runs `signoff run signoff/core.toml`, and `signoff run signoff/mixer.toml` with `signoff run signoff/crossing.toml` beside it, and prints the sign-off runs' wall time. signoff/crossing.toml holds the project's own rows for the chain at the crossing ss, 1.62 V, 85 C, high R and C, where the chain once stopped (doc/failures/chain.md). `make crossings` (outside CI) runs every block's shortest bench and the chain at four crossings of process, supply, temperature and passives, recorded in doc/crossings.md. `make layout-png` redraws doc/layout.png with `$PYTHON_EXE`. `make preroll` repeats the chain with a 1.5 us pre-roll and one supply sample with a 1.2 us pre-roll, and writes their agreement with the CI runs to doc/preroll.md.
 
 ## Ports
 
@@ -78,12 +92,13 @@ A stopped LO leaves each LO chain at its trip point or at a rail, and the quad m
 | follower | circuits/follower.spice | n0 filter capacitor, C_c, R_b, two-stage Miller OTA in unity gain |
 | bias | circuits/bias.spice, circuits/gm_ref.spice | beta multiplier with start-up, gm reference loop for vb_rf, replica loop for vb_bleed, follower currents, buffered vcm |
 | range_ctrl | rtl/range_ctrl.sv | synchronisers, decoder, make-before-break, settling counter |
-| mixer_top | circuits/top.spice | the cells above with estimated wire loads |
+| mixer_top | circuits/top.spice | the cells above with estimated wire loads outside the drawn core |
+| mixer_core layout | layout/mixer_core.tcl | Magic script that places the kit's device generators and wires them; `make layout` writes build/layout/mixer_core.gds |
 
 Every circuit is hand-written SPICE on the kit's nfet_01v8, pfet_01v8, res_high_po and cap_mim_m3_1, except the matching coil, which is an inductor with its series loss because the coil is off-chip. The benches are plain ngspice decks in benches/. Their shared DFT and phase-margin code is benches/lib/measure.inc, tested by tests/measure.sh on the decks in tests/cases/. Design failures met so far, with their causes and fixes, are in doc/failures/, and doc/design_review.rst keeps the plan review's findings with the run that covers each.
 
 ## Not done yet
 
-The real-number model, the range control's self-checking bench, reset test and ORFS flow, the drawn and extracted core, the model and layout faults, the crossing runs and the datasheet belong to later releases. signoff/pending lists each of them, together with every row that is not met.
+The real-number model, the range control's self-checking bench, reset test and ORFS flow, the model and logic faults and the datasheet belong to the next release. signoff/pending lists each of them, together with every row that is not met.
 
 The design follows B. Razavi, "The R-2R and C-2C Ladders", IEEE Solid-State Circuits Magazine, 2019, section "The R-2R Ladder", for the ladder's Norton equivalent and the mixer whose downconverted current is injected into one ladder node.

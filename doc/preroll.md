@@ -1,10 +1,10 @@
 # Pre-roll agreement
 
-Written by scripts/preroll.sh (make preroll) on 2026-12-24. Schematic, typical corner.
+Written by scripts/preroll.sh (make preroll) on 2026-12-25. Typical corner, mixer_core extracted from its layout with wiring capacitance, the other cells from the schematic.
 
 | Figure | CI pre-roll | Long pre-roll | Difference | Allowed |
 |---|---|---|---|---|
-| chain.gain_high_db | 16.76 | 16.7613 | 0.001 | 0.05 |
-| chain.gain_low_db | 4.86753 | 4.86757 | 0.000 | 0.05 |
-| chain.range_step_db | 11.8925 | 11.8937 | 0.001 | 0.05 |
-| supply.psrr_db, sample 1 | 54.1524 | 54.1363 | 0.02 | 1 |
+| chain.gain_high_db | 15.9875 | 15.9875 | 0.000 | 0.05 |
+| chain.gain_low_db | 4.13993 | 4.13887 | 0.001 | 0.05 |
+| chain.range_step_db | 11.8476 | 11.8487 | 0.001 | 0.05 |
+| supply.psrr_db, sample 1 | 53.1813 | 53.1925 | 0.01 | 1 |

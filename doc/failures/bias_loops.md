@@ -14,7 +14,7 @@ With a 0 V probe alone at the xbuf_fb gate, the vcm buffer read 116.8 deg at 740
 
 ## The gm reference loop misses its margin with the chain's load on vb_rf
 
-The gm reference loop reads 45.7 deg at 7.1 MHz at tt, 47.4 deg at ss_cold and 49.5 deg at ff_hot, against at least 50 deg. In mixer_if, vb_rf reaches each transconductor gate through R_p (200 ohm), and each gate carries the match's 8 pF DC block and its trim capacitor. With R_p and the gates alone, as in the follower copies of the stability bench, the same loop reads 58.6 deg at 14.5 MHz at tt. The added capacitance lowers the pole at vb_rf below the loop's crossover. Doubling the capacitor on y to 12 pF raised the margin only to 48.7 deg at tt. The vb_rf diode now carries 0.2 mA (eight 1.5 um units, 1/5 of a transconductor side) instead of 50 uA, which lowers its impedance and moves the pole above the crossover. With 6 pF on y the loop then read 59.6 deg at 12.4 MHz at tt, 62.2 deg at ss_cold and 59.7 deg at ff_hot, but only 48.8 deg at the crossing ff, 1.98 V, 85 C with high R and C (`signoff sim crossings/crossings.toml stability`), where its DC gain is highest. With 12 pF on y that crossing reads 55.3 deg at 6.9 MHz.
+The gm reference loop reads 45.7 deg at 7.1 MHz at tt, 47.4 deg at ss_cold and 49.5 deg at ff_hot, against at least 50 deg. In mixer_if, vb_rf reaches each transconductor gate through R_p (200 ohm), and each gate carries the match's 8 pF DC block and its trim capacitor. With R_p and the gates alone, as in the follower copies of the stability bench, the same loop reads 58.6 deg at 14.5 MHz at tt. The added capacitance lowers the pole at vb_rf below the loop's crossover. Doubling the capacitor on y to 12 pF raised the margin only to 48.7 deg at tt. The vb_rf diode now carries 0.2 mA (eight 1.5 um units, 1/5 of a transconductor side) instead of 50 uA, which lowers its impedance and moves the pole above the crossover. With 6 pF on y the loop then read 59.6 deg at 12.4 MHz at tt, 62.2 deg at ss_cold and 59.7 deg at ff_hot, but only 48.8 deg at the crossing ff, 1.98 V, 85 C with high R and C (`signoff sim crossings/crossings.toml stability`), where its DC gain is highest. With 12 pF on y that crossing reads 55.3 deg at 6.9 MHz. In the CI run of make test, with 12 pF and the extracted core, the worst bias loop (stability.pm_bias_deg) reads 68.3 deg at tt, 71.6 deg at ss_cold and 66.1 deg at ff_hot, set by the gm reference loop at tt and ss_cold and by the dref reference loop at ff_hot (gm reference 67.6 deg there).
 
 ## A dead bias block reads as a stable one
 

@@ -7,3 +7,11 @@ The first whole-chain run at tt (benches/chain.sp, schematic) showed the followe
 ## IF frequency read from unsettled crossings
 
 The first chain run at tt read the IF at 9.84 MHz, because it timed two IF periods from 100 ns onwards, while the tone's own start through the coupling high-pass still shifted the zero crossings. The measurement now times two periods ending in the settled low-range window and reads 10.00 to 10.02 MHz at the three corners (signoff run, schematic).
+
+## Time step too small at one crossing
+
+With the gm reference loop in the bias, the chain at the crossing ss, 1.62 V, 85 C, high R and C (`signoff sim crossings/crossings.toml chain`, schematic) stopped at 1.511 us with a time step too small under the trapezoidal method, and printed no figure. The other three crossings and the three corners ran. benches/chain.sp now sets `.options method=gear`. At tt the high-range gain moved by less than 0.01 dB between the two methods, and the crossing now runs (doc/crossings.md).
+
+## IF crossings lost to the untrimmed offset
+
+In mismatch samples the differential IF carries an untrimmed offset of up to about 19 mV, larger than the low-range IF amplitude, so the IF never crossed zero and 8 of 10 samples gave no IF frequency and no gain. The zero crossings are now taken about the window's mean (if_mean). `signoff sim signoff/mixer.toml chain --corner tt --samples 2` then gave a range step of 11.82 and 11.86 dB in both samples.

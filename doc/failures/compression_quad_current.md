@@ -13,3 +13,5 @@ The quad target was raised by widening the replica's target device xriq from 31.
 All come from the schematic. A larger quad current helps tt and ff_hot and makes ss_cold much worse, and wider switches change nothing, so ss_cold is not limited by the quad's clip at its DC current or by the switches' overdrive. At ss_cold the supply is 1.62 V, cs rests near 0.65 V and the transconductor runs at the smallest overdrive of any corner (2I/gm near 0.13 V), while the gate swings about 0.1 V at -15 dBm. Raising the quad current takes current from the bleeders and lowers cs further. Neither change was kept.
 
 With three attempts recorded, the row keeps its best figure in signoff/pending as out of reach for this architecture. A fix would need more headroom under the quad at 1.62 V, for example a lower LO common mode or a transconductor with a larger overdrive at the same gm, which changes the match and the power budget.
+
+With the core drawn, the CI run of make test (extracted core with wiring capacitance, other cells from the schematic) reads 0.52 dB at tt, 1.11 dB at ss_cold and 0.79 dB at ff_hot. ss_cold still misses.
