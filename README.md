@@ -36,9 +36,9 @@ The figures below come from one run of `make test` in CI on a clean clone (`sign
 | IIP3, from the model (stretch) | at least -15 dBm | | | | | model not built |
 | Low-range compression at -15 dBm (compress.compression_low_db, own row) | at most 1 dB | 0.52 | 1.11 | 0.79 | extracted core | missed at ss_cold, out of reach |
 
-The drawn core measures 7502 um² and carries 431 fF of extracted wiring capacitance; it passes DRC and LVS against circuits/core.spice in the same run, and the planted layout fault (tests/faults/layout_wrong_unit.patch, one ladder unit wired to the wrong node) fails LVS. The mixer sign-off run took 1444 s of wall time on 8 cores, and the whole CI run (`.ci/run`) 1445 s, with nothing else running. Power at ss_cold and ff_hot is 7.4 and 15.9 mW, and the limit applies at tt only.
+The drawn core measures 7502 um² and carries 431 fF of extracted wiring capacitance; it passes DRC and LVS against circuits/core.spice in the same run, and the planted layout fault (tests/faults/layout_wrong_unit.patch, one ladder unit wired to the wrong node) fails LVS. In that CI run (`.ci/run` on a clean clone, 8 cores, nothing else running) the three sign-off runs took 1600 s of wall time, with the crossing run beside the mixer run, and the whole of `make test` 1602 s. An earlier CI run without the crossing configuration gave the same figures in 1445 s. Power at ss_cold and ff_hot is 7.4 and 15.9 mW, and the limit applies at tt only.
 
-At the crossing ss, 1.62 V, 85 C, high R and C, signoff/crossing.toml holds the project's own rows for the chain with the extracted core: IF frequency 10.00 MHz, high-range gain 16.52 dB and range step 11.88 dB, all met (`signoff run signoff/crossing.toml`, CRUN).
+At the crossing ss, 1.62 V, 85 C, high R and C, signoff/crossing.toml holds the project's own rows for the chain with the extracted core: IF frequency 10.00 MHz, high-range gain 16.52 dB and range step 11.88 dB, all met (`signoff run signoff/crossing.toml` in the same CI run).
 
 The high-range gain is set by a gm reference loop (circuits/gm_ref.spice), which holds the transconductor's gm at a fixed multiple of 1/R of the ladder's poly. Over the four crossings of process, supply, temperature and passives in doc/crossings.md (schematic) it reads 14.24 to 17.25 dB, against 12.98 to 19.63 dB with the first release's beta multiplier.
 
