@@ -1,4 +1,4 @@
-* Constant-gm bias
+* Bias: beta multiplier, gm reference for vb_rf, replica loop for vb_bleed, follower currents and vcm
 .include gm_ref.spice
 
 .subckt bias vdd vss vb_rf vb_bleed ib_p ib_n vcm

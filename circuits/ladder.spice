@@ -2,7 +2,7 @@
 
 * one side: every R is one unit and every 2R two units of one geometry
 .subckt ladder_side n0 n2 vdd
-* unit w = 2.85 um, l = 4.92 um: 704 ohm at tt, head resistance 16 % of the unit
+* unit w = 2.85 um, l = 4.92 um: 707 ohm at tt and 27 C with 0.1 V across it (op run of one unit), of which the model's contact head rcon is 130 ohm
 xr0a n0 r0 vdd sky130_fd_pr__res_high_po_2p85 l=4.92
 xr0b r0 vdd vdd sky130_fd_pr__res_high_po_2p85 l=4.92
 xr01 n0 n1 vdd sky130_fd_pr__res_high_po_2p85 l=4.92

@@ -219,7 +219,7 @@ a row names another run.
    * - R3.3
      - The ladder unit (res_high_po, w = 2 um) had a width that the kit's generator cannot draw.
      - serious
-     - Every ladder unit is sky130_fd_pr__res_high_po_2p85 with l = 4.92 um (704 ohm at tt).
+     - Every ladder unit is sky130_fd_pr__res_high_po_2p85 with l = 4.92 um (707 ohm at tt and 27 C, an op run of one unit with 0.1 V across it).
      - range_step at every corner, core_range_step on the drawn core, LVS.
      - covered
    * - R3.4
@@ -256,7 +256,8 @@ a row names another run.
      - covered
    * - R3.7
      - The beta multiplier's 1.5 um devices set vb_rf directly, so their mismatch moved the
-       transconductor current from 0.56 to 1.03 mA over four samples at tt.
+       transconductor current from 0.56 to 1.03 mA over four mismatch samples at tt (first
+       release's schematic, a run that was not kept).
      - serious
      - The gm reference sets vb_rf from two 10 um replica fingers against a poly ratio.
      - ifbw with 10 mismatch samples (R3.4), range_step_mismatch.
