@@ -1,6 +1,7 @@
 Core range step, quad frozen
 .include circuits/follower.spice
 .include circuits/bias.spice
+.include circuits/top.spice
 
 vsupply vdd 0 {vdd}
 
@@ -19,11 +20,8 @@ vtap_l tap_low_src 0 dc 0
 rtap_h tap_high_src tap_high 100
 rtap_l tap_low_src tap_low 100
 
-* drawn core with the followers and the bias block
-xcore g_p g_n lo_gate_p lo_gate_n tap_high tap_low n0_p n0_n vb_bleed vdd 0 mixer_core
-xfollow_p n0_p if_p vdd 0 vcm ib_p follower
-xfollow_n n0_n if_n vdd 0 vcm ib_n follower
-xbias vdd 0 vb_rf vb_bleed ib_p ib_n vcm bias
+* drawn core with the followers and the bias block, wired as in the chain
+xpath g_p g_n lo_gate_p lo_gate_n tap_high tap_low if_p if_n vb_rf vdd 0 mixer_ifpath
 cadc_p if_p 0 1p
 cadc_n if_n 0 1p
 
@@ -33,7 +31,7 @@ let supply = @vsupply[dc]
 
 * high range
 ac dec 10 1e6 100e6
-let response = db(v(n0_p) - v(n0_n))
+let response = db(v(xpath.n0_p) - v(xpath.n0_n))
 meas ac gain_high_db find response at=10e6
 set high = $&gain_high_db
 
@@ -42,7 +40,7 @@ set high = $&gain_high_db
 alter vtap_h dc = 0
 alter vtap_l dc = $&supply
 ac dec 10 1e6 100e6
-let response = db(v(n0_p) - v(n0_n))
+let response = db(v(xpath.n0_p) - v(xpath.n0_n))
 meas ac gain_low_db find response at=10e6
 
 let step = $high - gain_low_db
