@@ -1,0 +1,122 @@
+// Mixer real-number model
+`timescale 1ns / 1fs
+
+module mixer_model #(
+    parameter real StepNs        = 0.005,
+    parameter real SupplyNominal = 1.8,
+    // port to gate at 2.44 GHz, V/V
+    parameter real MatchGain     = 1.78,
+    // effective transconductance into the quad at 2.44 GHz, and its cubic term
+    parameter real Gm            = 9.0e-3,
+    parameter real Gm3           = -0.06,
+    // differential RF current at which one side of the quad runs out of current
+    parameter real ClipCurrent   = 0.7e-3,
+    // quad current to differential IF at 10 MHz, per range
+    parameter real RtHigh        = 1000.0,
+    parameter real RtLow         = 250.0,
+    // coupling high-pass and the IF pole of each range
+    parameter real HighPassMhz   = 1.6,
+    parameter real PoleHighMhz   = 135.0,
+    parameter real PoleLowMhz    = 135.0,
+    // supply to each IF side at 10 MHz, in phase and in quadrature
+    parameter real SupplyPRe     = 0.0,
+    parameter real SupplyPIm     = 0.0,
+    parameter real SupplyNRe     = 0.0,
+    parameter real SupplyNIm     = 0.0
+) (
+    input  real  rf,
+    input  real  lo,
+    input  real  vdd,
+    input  logic tap_high,
+    input  logic tap_low,
+    output real  if_p,
+    output real  if_n,
+    output logic unloaded
+);
+
+  localparam real Pi = 3.14159265358979;
+  localparam real Step = StepNs * 1.0e-9;
+  localparam real Bilinear = 2.0 / Step;
+  localparam real Reference = 2.0 * Pi * 10.0e6;
+  localparam real HighPass = 2.0 * Pi * HighPassMhz * 1.0e6;
+  localparam real PoleHigh = 2.0 * Pi * PoleHighMhz * 1.0e6;
+  localparam real PoleLow = 2.0 * Pi * PoleLowMhz * 1.0e6;
+
+  // cubic's turning point, beyond which it would bend back
+  localparam real GateLimit = (Gm3 < 0.0) ? $sqrt(Gm / (-3.0 * Gm3)) : 1.0e3;
+
+  // the filters' gain at 10 MHz, so that Rt holds at the reference
+  localparam real HighPassAt10 = (Reference / HighPass) / $sqrt(1.0 + (Reference / HighPass) ** 2);
+  localparam real PoleHighAt10 = 1.0 / $sqrt(1.0 + (Reference / PoleHigh) ** 2);
+  localparam real PoleLowAt10 = 1.0 / $sqrt(1.0 + (Reference / PoleLow) ** 2);
+
+  real gate, current, commuted, ladder, pole, transresistance;
+  real ladder_last, pole_last, coupled, supply_last, supply_slope, ripple;
+  real pole_weight, pole_feedback;
+  real signal_p, signal_n;
+
+  initial begin
+    ladder_last = 0.0;
+    pole_last   = 0.0;
+    coupled     = 0.0;
+    supply_last = SupplyNominal;
+    if_p        = 0.0;
+    if_n        = 0.0;
+    unloaded    = 1'b0;
+  end
+
+  // Evaluate half a step after the bench drives its inputs, to avoid a race at equal times.
+  initial begin
+    #(StepNs / 2.0);
+    forever begin
+
+      // match and transconductor, clipped where a quad side runs dry
+      gate = MatchGain * rf;
+      if (gate > GateLimit) gate = GateLimit;
+      if (gate < -GateLimit) gate = -GateLimit;
+      current = Gm * gate + Gm3 * gate ** 3;
+      if (current > ClipCurrent) current = ClipCurrent;
+      if (current < -ClipCurrent) current = -ClipCurrent;
+
+      // commutation by the LO's sign
+      commuted = (lo >= 0.0) ? current : -current;
+
+      // ladder transresistance of the tap that is on; both on share the current
+      unloaded = !tap_high && !tap_low;
+      case ({tap_high, tap_low})
+        2'b10:   transresistance = RtHigh / (HighPassAt10 * PoleHighAt10);
+        2'b01:   transresistance = RtLow / (HighPassAt10 * PoleLowAt10);
+        2'b11:   transresistance = 0.5 * (RtHigh / PoleHighAt10 + RtLow / PoleLowAt10) / HighPassAt10;
+        default: transresistance = 0.0;
+      endcase
+      ladder = transresistance * commuted;
+
+      // IF pole of the range, bilinear
+      if (tap_low && !tap_high) begin
+        pole_weight   = PoleLow / (Bilinear + PoleLow);
+        pole_feedback = (Bilinear - PoleLow) / (Bilinear + PoleLow);
+      end else begin
+        pole_weight   = PoleHigh / (Bilinear + PoleHigh);
+        pole_feedback = (Bilinear - PoleHigh) / (Bilinear + PoleHigh);
+      end
+      pole = pole_feedback * pole_last + pole_weight * (ladder + ladder_last);
+      ladder_last = ladder;
+
+      // coupling high-pass, bilinear
+      coupled = ((Bilinear - HighPass) * coupled + Bilinear * (pole - pole_last)) / (Bilinear + HighPass);
+      pole_last = pole;
+
+      // supply gain of each side, the quadrature part from the ripple's slope
+      ripple = vdd - SupplyNominal;
+      supply_slope = (vdd - supply_last) / Step / Reference;
+      supply_last = vdd;
+      signal_p = 0.5 * coupled + SupplyPRe * ripple + SupplyPIm * supply_slope;
+      signal_n = -0.5 * coupled + SupplyNRe * ripple + SupplyNIm * supply_slope;
+      if_p = signal_p;
+      if_n = signal_n;
+
+      #(StepNs);
+    end
+  end
+
+endmodule
