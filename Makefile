@@ -4,7 +4,7 @@ SIGNOFF ?= signoff
 CONFIG := signoff/mixer.toml
 VVP := build/range_ctrl.vvp
 
-.PHONY: all rtl chain test measure signoff preroll crossings layout layout-png clean
+.PHONY: all rtl chain model two-tone test measure signoff release preroll crossings layout layout-png clean
 
 all: rtl
 
@@ -18,6 +18,14 @@ $(VVP): rtl/range_ctrl.sv
 # run the whole chain at the typical corner and print its figures
 chain: rtl
 	$(SIGNOFF) sim $(CONFIG) chain --corner tt --samples 0
+
+# run the model bench at the typical corner: block simulations, the model and one chain transient
+model: layout
+	$(SIGNOFF) sim $(CONFIG) model --corner tt --samples 0
+
+# one transistor two-tone run at the typical corner, outside CI
+two-tone: layout
+	$(SIGNOFF) sim benches/two_tone.toml two_tone --corner tt --out build/two_tone
 
 # measurement library tests
 measure:
@@ -36,6 +44,18 @@ signoff: rtl layout
 	cat build/crossing_run.log; \
 	[ "$$(cat build/crossing_run.rc 2>/dev/null)" = 0 ] || { echo "signoff: the crossing run failed"; status=1; }; \
 	echo "signoff: wall time $$(( $$(date +%s) - start )) s"; \
+	exit $$status
+
+# the release bars on every configuration: the core first, then the mixer with the crossing run beside it
+release: rtl layout
+	@status=0; \
+	$(SIGNOFF) run signoff/core.toml --release || status=1; \
+	rm -f build/crossing_release.log build/crossing_release.rc; \
+	( $(SIGNOFF) run signoff/crossing.toml --release >build/crossing_release.log 2>&1; echo $$? >build/crossing_release.rc ) & \
+	$(SIGNOFF) run $(CONFIG) --release || status=1; \
+	wait; \
+	cat build/crossing_release.log; \
+	[ "$$(cat build/crossing_release.rc 2>/dev/null)" = 0 ] || { echo "release: the crossing run failed"; status=1; }; \
 	exit $$status
 
 # what CI runs

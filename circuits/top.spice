@@ -2,16 +2,18 @@
 
 * gate to ADC pin, shared by the chain and the frozen-quad benches
 .subckt mixer_ifpath g_p g_n lo_gate_p lo_gate_n tap_high tap_low if_p if_n vb_rf vdd vss
-+ params: probe_p=0 probe_n=0
++ params: probe_p=0 probe_n=0 inject=0
 xcore g_p g_n lo_gate_p lo_gate_n tap_high tap_low n0_p n0_n vb_bleed vdd vss mixer_core
 xfollow_p n0_p if_p vdd vss vcm ib_follow_p follower probe={probe_p}
 xfollow_n n0_n if_n vdd vss vcm ib_follow_n follower probe={probe_n}
 xbias vdd vss vb_rf vb_bleed ib_p ib_n vcm bias
 
-* bench hooks: follower bias ammeters and an AC current into vcm, both zero in use
+* bench hooks: follower bias ammeters, an AC current into vcm and a differential AC current into n0, zero in use
 vsense_p ib_p ib_follow_p dc 0
 vsense_n ib_n ib_follow_n dc 0
 iinject_vcm vss vcm dc 0 ac 0
+iinject_n0p vdd n0_p dc 0 ac {inject}
+iinject_n0n vdd n0_n dc 0 ac {inject} 180
 
 * gate wires from the off-core match
 cwire_gp g_p vss 20f

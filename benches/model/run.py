@@ -1,0 +1,409 @@
+#!/usr/bin/env python3
+"""Model bench: block simulations, the real-number model and one chain transient."""
+
+import math
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path.cwd()
+HERE = ROOT / "benches" / "model"
+RUN = Path(os.environ["SIGNOFF_DIR"])
+HEADER = os.environ["SIGNOFF_HEADER"]
+NETLIST = os.environ["SIGNOFF_NETLIST"]
+CORNER = os.environ.get("SIGNOFF_CORNER", "?")
+
+F_LO, F_RF, F_IF = 2.43e9, 2.44e9, 10.0e6
+PORT_OHM = 100.0
+STEP_NS = 0.005
+IF_STEP_NS = 0.1
+
+
+class BenchError(Exception):
+    pass
+
+
+def say(text):
+    print(f"model {CORNER}: {text}", flush=True)
+
+
+def figure(name, value):
+    if not math.isfinite(value):
+        raise BenchError(f"{name} is not a number ({value})")
+    print(f"{name} = {value:.6g}", flush=True)
+
+
+def db(ratio):
+    return 20.0 * math.log10(ratio)
+
+
+def dbm(port_amplitude):
+    """Power of a tone of this differential amplitude into the matched 100 ohm port."""
+    return 10.0 * math.log10(port_amplitude ** 2 / (2.0 * PORT_OHM) / 1.0e-3)
+
+
+def amplitude_at(dbm_level):
+    return math.sqrt(2.0 * PORT_OHM * 1.0e-3 * 10.0 ** (dbm_level / 10.0))
+
+
+# ngspice
+
+def spice(deck_name, log_name):
+    """Run one of the bench's decks in the run folder, with the corner's models and cells."""
+    text = (HERE / deck_name).read_text()
+    title, body = text.split("\n", 1)
+    body = body.replace(".include circuits/", f".include {ROOT}/circuits/")
+    body = body.replace(".include benches/", f".include {ROOT}/benches/")
+    deck = RUN / deck_name
+    deck.write_text(f"{title}\n.include {HEADER}\n.include {NETLIST}\n{body}")
+    log = RUN / log_name
+    with open(log, "w") as out:
+        done = subprocess.run(["ngspice", "-b", deck.name], cwd=RUN, stdout=out, stderr=subprocess.STDOUT)
+    output = log.read_text()
+    errors = [line for line in output.splitlines() if re.match(r"\s*(Error|error):", line) or "no such vector" in line]
+    if done.returncode != 0 or errors:
+        raise BenchError(f"{deck_name}: ngspice failed ({errors[:2] or 'exit ' + str(done.returncode)}), see {log}")
+    return output
+
+
+def echoed(output, name):
+    found = re.findall(rf"(?m)^{name} = (\S+)\s*$", output)
+    if not found:
+        raise BenchError(f"no value of {name} was printed")
+    value = float(found[-1])
+    if not math.isfinite(value):
+        raise BenchError(f"{name} = {found[-1]}")
+    return value
+
+
+def table(name, columns):
+    """Read a wrdata file with a single scale column first."""
+    path = RUN / name
+    if not path.exists():
+        raise BenchError(f"{name} was not written")
+    rows = [line.split() for line in path.read_text().splitlines()]
+    header, data = rows[0], np.array([[float(x) for x in row] for row in rows[1:] if row])
+    if data.ndim != 2 or data.shape[1] != columns + 1 or len(data) == 0:
+        raise BenchError(f"{name} holds {data.shape} values, not {columns + 1} columns")
+    if not np.all(np.isfinite(data)):
+        raise BenchError(f"{name} holds a value that is not a number")
+    return data
+
+
+# block parameters
+
+def edges(frequency, response):
+    """Both -3 dB points referred to the 10 MHz gain, interpolated in dB against log frequency."""
+    level = 20.0 * np.log10(response)
+    reference = np.interp(math.log10(F_IF), np.log10(frequency), level)
+    below = level - (reference - 3.0)
+    centre = int(np.argmin(abs(np.log10(frequency) - math.log10(F_IF))))
+    found = []
+    for span in (range(centre, 0, -1), range(centre, len(frequency) - 1)):
+        for index in span:
+            step = -1 if span.step == -1 else 1
+            other = index + step
+            if below[index] >= 0.0 > below[other]:
+                share = below[index] / (below[index] - below[other])
+                found.append(10.0 ** (math.log10(frequency[index]) + share * (math.log10(frequency[other]) - math.log10(frequency[index]))))
+                break
+        else:
+            raise BenchError("a -3 dB edge lies outside the sweep")
+    return found[0], found[1], reference
+
+
+def block_parameters():
+    say("block simulations")
+    output = spice("blocks.sp", "blocks.log")
+    supply = echoed(output, "block_supply_v")
+    n0_rest = echoed(output, "block_n0_rest_v")
+
+    spots = {}
+    for frequency in ("1e5", "1e7", "2.43e9", "2.44e9", "2.45e9"):
+        row = table(f"spot_{frequency}", 15)[0][1:]
+        spots[float(frequency)] = dict(zip(
+            ("gate_re", "gate_im", "gate_out_re", "gate_out_im", "inject_re", "inject_im", "out_re", "out_im", "match", "high", "low",
+             "supply_p_re", "supply_p_im", "supply_n_re", "supply_n_im"), row))
+
+    # transconductance into n0: the gate's n0 voltage over n0's impedance, which the 1 A injection gives twice over
+    def gm(frequency):
+        spot = spots[frequency]
+        impedance = complex(spot["inject_re"], spot["inject_im"]) / 2.0
+        return abs(complex(spot["gate_re"], spot["gate_im"]) / impedance), abs(impedance)
+
+    gm_low, ohm_low = gm(1e5)
+    gm_if, _ = gm(1e7)
+    gm_rf = np.mean([gm(f)[0] for f in (2.43e9, 2.44e9, 2.45e9)])
+
+    # static transfer: odd part of the differential current, and where a quad side runs dry
+    transfer = table("transfer.dat", 1)
+    # n0 falls on the side whose current rises, so the sign is turned to read as a current
+    drive, current = transfer[:, 0], -transfer[:, 1] / ohm_low
+    odd = (current - np.interp(-drive, drive, current)) / 2.0
+    small = abs(drive) <= 0.1 + 1e-9
+    fit = np.polyfit(drive[small], odd[small], 3)
+    g3, g1 = fit[0], fit[2]
+    quad_current = (supply - n0_rest) / ohm_low
+    plateau = float(np.max(abs(odd)))
+    loss = gm_rf / g1
+
+    high_low, high_high, _ = edges(*response_columns(0))
+    low_low, low_high, _ = edges(*response_columns(1))
+
+    spot = spots[1e7]
+    parameters = {
+        "SupplyNominal": supply,
+        "MatchGain": spots[2.44e9]["match"],
+        "Gm": gm_rf,
+        "Gm3": g3 * loss,
+        "ClipCurrent": plateau * loss,
+        "RtHigh": spot["high"] / gm_if,
+        "RtLow": spot["low"] / gm_if,
+        "SupplyPRe": spot["supply_p_re"],
+        "SupplyPIm": spot["supply_p_im"],
+        "SupplyNRe": spot["supply_n_re"],
+        "SupplyNIm": spot["supply_n_im"],
+    }
+    block = {
+        "gm_dc": g1, "gm_if": gm_if, "gm_rf": gm_rf, "loss": loss, "quad_current": quad_current,
+        "ladder_ohm": ohm_low, "drive": drive, "odd": odd,
+        "edges_high": (high_low, high_high), "edges_low": (low_low, low_high),
+        "plateau": plateau,
+    }
+    return parameters, block
+
+
+def response_columns(column):
+    data = table("response.dat", 2)
+    return data[:, 0], data[:, 1 + column]
+
+
+# model runs
+
+def compile_model(parameters, step_ns, name):
+    folder = RUN / name
+    folder.mkdir(exist_ok=True)
+    values = {"StepNs": step_ns, **parameters}
+    text = ", ".join(f".{key}({value:.9e})" for key, value in values.items())
+    (folder / "model_parameters.svh").write_text(f"`define MODEL_PARAMETERS {text}\n")
+    program = folder / "model.vvp"
+    done = subprocess.run(["iverilog", "-g2012", "-Wall", "-I", str(folder), "-o", str(program),
+                           str(ROOT / "model" / "mixer.sv"), str(HERE / "tb.sv")],
+                          capture_output=True, text=True)
+    if done.returncode != 0 or not program.exists():
+        raise BenchError(f"iverilog failed: {(done.stdout + done.stderr).strip()[:300]}")
+    return program
+
+
+RUNS = [0]
+
+
+def model(program, **arguments):
+    """One run of the model testbench; returns its printed amplitudes."""
+    RUNS[0] += 1
+    command = ["vvp", "-n", str(program)] + [f"+{key}={value:.9e}" if isinstance(value, float) else f"+{key}={value}"
+                                             for key, value in arguments.items()]
+    done = subprocess.run(command, capture_output=True, text=True)
+    with open(RUN / "model.log", "a") as log:
+        log.write(" ".join(command) + "\n" + done.stdout + done.stderr)
+    if done.returncode != 0:
+        raise BenchError(f"vvp failed: {done.stderr.strip()[:300]}")
+    values = {name: float(value) for name, value in re.findall(r"(?m)^(\w+) = (\S+)$", done.stdout)}
+    for name in ("amplitude0", "amplitude1", "amplitude2", "amplitude3", "amplitude_p", "amplitude_n", "unloaded_steps"):
+        if name not in values or not math.isfinite(values[name]):
+            raise BenchError(f"the model run printed no {name}")
+    if values["unloaded_steps"] != 0:
+        raise BenchError("the model ran with both taps off")
+    return values
+
+
+def tone_gain(program, dbm_level, high):
+    amplitude = amplitude_at(dbm_level)
+    out = model(program, amplitude=amplitude, high=int(high), settle_ns=500.0, window_ns=100.0)
+    return db(out["amplitude0"] / amplitude)
+
+
+def frozen_gain(program, frequency, high):
+    """IF response of the model with the quad held in one phase, a tone at the IF itself."""
+    periods = max(1, math.ceil(1.0e-6 * frequency))
+    out = model(program, amplitude=1.0e-3, frequency=frequency, lo=0.0, high=int(high),
+                settle_ns=1500.0, window_ns=periods / frequency * 1e9, probe0=frequency)
+    return out["amplitude0"]
+
+
+def model_edge(program, high, lower):
+    """A -3 dB edge of the model's IF response by bisection in log frequency, 24 steps."""
+    reference = frozen_gain(program, F_IF, high)
+    low, high_end = (1.0e4, F_IF) if lower else (F_IF, 3.0e9)
+    for _ in range(24):
+        middle = math.sqrt(low * high_end)
+        above = db(frozen_gain(program, middle, high) / reference) > -3.0
+        if above == lower:
+            high_end = middle
+        else:
+            low = middle
+    return math.sqrt(low * high_end)
+
+
+def compression_point(gain_at, start_dbm=-40.0):
+    """Available power at which a gain curve has fallen 1 dB, by bisection, 20 steps."""
+    small = gain_at(start_dbm)
+    low, high = start_dbm, -5.0
+    if gain_at(high) > small - 1.0:
+        raise BenchError("no 1 dB compression below -5 dBm")
+    for _ in range(20):
+        middle = (low + high) / 2.0
+        if gain_at(middle) > small - 1.0:
+            low = middle
+        else:
+            high = middle
+    return (low + high) / 2.0
+
+
+def static_gain(block, parameters, dbm_level):
+    """Gain of the measured static curve to the fundamental, scaled like the model's, in dB."""
+    amplitude = amplitude_at(dbm_level) * parameters["MatchGain"]
+    phase = np.linspace(0.0, 2.0 * math.pi, 721)[:-1]
+    drive = amplitude * np.sin(phase)
+    if amplitude > block["drive"][-1]:
+        raise BenchError("the static sweep does not reach this drive")
+    current = np.interp(drive, block["drive"], block["odd"])
+    fundamental = 2.0 * np.mean(current * np.sin(phase))
+    return db(fundamental / amplitude)
+
+
+def edges_from(low_mhz, pole_mhz):
+    """The -3 dB edges, referred to 10 MHz, of one high-pass and one low-pass pole."""
+    def level(frequency):
+        return (frequency / low_mhz) / math.sqrt(1 + (frequency / low_mhz) ** 2) / math.sqrt(1 + (frequency / pole_mhz) ** 2)
+    reference = level(10.0)
+    found = []
+    for lower, (low, high) in ((True, (1e-4, 10.0)), (False, (10.0, 1e5))):
+        for _ in range(80):
+            middle = math.sqrt(low * high)
+            above = level(middle) / reference > 10 ** (-3 / 20)
+            if above == lower:
+                high = middle
+            else:
+                low = middle
+        found.append(math.sqrt(low * high))
+    return found
+
+
+def fit_poles(edges_mhz):
+    """Pole frequencies whose edges, referred to 10 MHz, fall on the block's, 40 steps."""
+    low_mhz, pole_mhz = edges_mhz
+    for _ in range(40):
+        lower, upper = edges_from(low_mhz, pole_mhz)
+        low_mhz *= edges_mhz[0] / lower
+        pole_mhz *= edges_mhz[1] / upper
+    lower, upper = edges_from(low_mhz, pole_mhz)
+    if abs(lower / edges_mhz[0] - 1) > 1e-3 or abs(upper / edges_mhz[1] - 1) > 1e-3:
+        raise BenchError("the IF poles did not settle on the block's edges")
+    return low_mhz, pole_mhz
+
+
+# chain
+
+def chain():
+    say("chain transient, taps held, both ranges")
+    output = spice("chain.sp", "chain.log")
+    return echoed(output, "chain_gain_high_db"), echoed(output, "chain_gain_low_db")
+
+
+def main():
+    parameters, block = block_parameters()
+
+    # IF poles: the coupling high-pass from the high range, one low-pass pole per range
+    high_pass, pole_high = fit_poles([edge / 1e6 for edge in block["edges_high"]])
+    _, pole_low = fit_poles([block["edges_low"][0] / 1e6, block["edges_low"][1] / 1e6])
+    parameters.update(HighPassMhz=high_pass, PoleHighMhz=pole_high, PoleLowMhz=pole_low)
+    for key, value in parameters.items():
+        say(f"parameter {key} = {value:.6g}")
+    say(f"gm {block['gm_dc'] * 1e3:.3f} mS static, {block['gm_if'] * 1e3:.3f} mS at 10 MHz, {block['gm_rf'] * 1e3:.3f} mS at 2.44 GHz")
+
+    say("model runs")
+    program = compile_model(parameters, STEP_NS, "rf")
+    frozen = compile_model(parameters, IF_STEP_NS, "if")
+
+    # conversion gain per range, and the product of the block parameters
+    gain_high = tone_gain(program, -40.0, True)
+    gain_low = tone_gain(program, -40.0, False)
+    commutation = 2.0 / math.pi
+    product_high = db(parameters["MatchGain"] * parameters["Gm"] * parameters["RtHigh"] * commutation)
+    product_low = db(parameters["MatchGain"] * parameters["Gm"] * parameters["RtLow"] * commutation)
+
+    # two tones 1 MHz apart at -30 dBm each, third-order products at 9 and 12 MHz
+    level = -30.0
+    amplitude = amplitude_at(level)
+    tones = model(program, amplitude=amplitude, amplitude2=amplitude, frequency=F_RF, frequency2=F_RF + 1e6,
+                  settle_ns=500.0, window_ns=1000.0, probe0=10e6, probe1=11e6, probe2=9e6, probe3=12e6)
+    fundamental = (tones["amplitude0"] + tones["amplitude1"]) / 2.0
+    intermodulation = (tones["amplitude2"] + tones["amplitude3"]) / 2.0
+    iip3 = level + db(fundamental / intermodulation) / 2.0
+    iip3_block = dbm(math.sqrt(4.0 / 3.0 * abs(parameters["Gm"] / parameters["Gm3"])) / parameters["MatchGain"])
+
+    # 1 dB compression of the model and of the measured static curve
+    p1db = compression_point(lambda level: tone_gain(program, level, True))
+    p1db_block = compression_point(lambda level: static_gain(block, parameters, level))
+
+    # supply rejection with 20 mV of 10 MHz ripple, LO running, no RF
+    ripple = 0.02
+    supply = model(program, ripple=ripple, settle_ns=500.0, window_ns=100.0)
+    psrr = db(ripple / supply["amplitude0"])
+    side_p, side_n = db(supply["amplitude_p"] / ripple), db(supply["amplitude_n"] / ripple)
+    a_p = complex(parameters["SupplyPRe"], parameters["SupplyPIm"])
+    a_n = complex(parameters["SupplyNRe"], parameters["SupplyNIm"])
+    psrr_block = -db(abs(a_p - a_n))
+
+    # IF edges of the model, with the quad held
+    say("model IF edges")
+    edges = {(high, lower): model_edge(frozen, high, lower) for high in (True, False) for lower in (True, False)}
+
+    chain_high, chain_low = chain()
+
+    say(f"{RUNS[0]} model runs")
+    figure("gain_high_db", gain_high)
+    figure("gain_low_db", gain_low)
+    figure("chain_gain_high_db", chain_high)
+    figure("chain_gain_low_db", chain_low)
+    figure("gain_error_db", abs(gain_high - chain_high))
+    figure("gain_error_low_db", abs(gain_low - chain_low))
+    figure("product_high_db", product_high)
+    figure("product_low_db", product_low)
+    figure("product_error_db", abs(product_high - chain_high))
+    figure("range_step_db", gain_high - gain_low)
+    figure("iip3_dbm", iip3)
+    figure("block_iip3_dbm", iip3_block)
+    figure("p1db_dbm", p1db)
+    figure("block_p1db_dbm", p1db_block)
+    figure("psrr_db", psrr)
+    figure("block_psrr_db", psrr_block)
+    figure("supply_gain_p_db", side_p)
+    figure("block_supply_gain_p_db", db(abs(a_p)))
+    figure("supply_gain_n_db", side_n)
+    figure("block_supply_gain_n_db", db(abs(a_n)))
+    for high, name in ((True, "high"), (False, "low")):
+        figure(f"edge_low_{name}_mhz", edges[(high, True)] / 1e6)
+        figure(f"block_edge_low_{name}_mhz", block[f"edges_{name}"][0] / 1e6)
+        figure(f"edge_high_{name}_mhz", edges[(high, False)] / 1e6)
+        figure(f"block_edge_high_{name}_mhz", block[f"edges_{name}"][1] / 1e6)
+    figure("match_gain_db", db(parameters["MatchGain"]))
+    figure("gm_ms", parameters["Gm"] * 1e3)
+    figure("rf_loss_db", db(block["loss"]))
+    figure("rt_high_ohm", parameters["RtHigh"])
+    figure("rt_low_ohm", parameters["RtLow"])
+    figure("clip_ma", parameters["ClipCurrent"] * 1e3)
+    figure("quad_current_ma", block["quad_current"] * 1e3)
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (BenchError, OSError, ValueError, KeyError, IndexError) as error:
+        print(f"model {CORNER}: failed: {error}", flush=True)
+        sys.exit(1)
