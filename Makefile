@@ -4,7 +4,7 @@ SIGNOFF ?= signoff
 CONFIG := signoff/mixer.toml
 VVP := build/range_ctrl.vvp
 
-.PHONY: all rtl chain model two-tone test measure signoff release preroll crossings layout layout-png clean
+.PHONY: all rtl chain model two-tone power test measure signoff release preroll crossings layout layout-png clean
 
 all: rtl
 
@@ -26,6 +26,10 @@ model: layout
 # one transistor two-tone run at the typical corner, outside CI
 two-tone: layout
 	$(SIGNOFF) sim benches/two_tone.toml two_tone --corner tt --out build/two_tone
+
+# supply power of each block at the typical corner, outside CI
+power: layout
+	$(SIGNOFF) sim benches/datasheet.toml power --corner tt --out build/power
 
 # measurement library tests
 measure:

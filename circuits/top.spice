@@ -3,12 +3,16 @@
 * gate to ADC pin, shared by the chain and the frozen-quad benches
 .subckt mixer_ifpath g_p g_n lo_gate_p lo_gate_n tap_high tap_low if_p if_n vb_rf vdd vss
 + params: probe_p=0 probe_n=0 inject=0
-xcore g_p g_n lo_gate_p lo_gate_n tap_high tap_low n0_p n0_n vb_bleed vdd vss mixer_core
-xfollow_p n0_p if_p vdd vss vcm ib_follow_p follower probe={probe_p}
-xfollow_n n0_n if_n vdd vss vcm ib_follow_n follower probe={probe_n}
-xbias vdd vss vb_rf vb_bleed ib_p ib_n vcm bias
+xcore g_p g_n lo_gate_p lo_gate_n tap_high tap_low n0_p n0_n vb_bleed vdd_core vss mixer_core
+xfollow_p n0_p if_p vdd_follow vss vcm ib_follow_p follower probe={probe_p}
+xfollow_n n0_n if_n vdd_follow vss vcm ib_follow_n follower probe={probe_n}
+xbias vdd_bias vss vb_rf vb_bleed ib_p ib_n vcm bias
 
-* bench hooks: follower bias ammeters, an AC current into vcm and a differential AC current into n0, zero in use
+* bench hooks: supply and follower bias ammeters, an AC current into vcm and a differential AC current into n0,
+* all zero in use
+vsense_core vdd vdd_core dc 0
+vsense_follow vdd vdd_follow dc 0
+vsense_bias vdd vdd_bias dc 0
 vsense_p ib_p ib_follow_p dc 0
 vsense_n ib_n ib_follow_n dc 0
 iinject_vcm vss vcm dc 0 ac 0
@@ -43,7 +47,10 @@ xpath g_p g_n lo_gate_p lo_gate_n tap_high tap_low if_p if_n vb_rf vdd vss mixer
 
 .subckt mixer_top rf_p rf_n lo_p lo_n tap_high tap_low if_p if_n vdd vss
 xif rf_p rf_n lo_gate_p lo_gate_n tap_high tap_low if_p if_n vdd vss mixer_if
-xlo lo_p lo_n lo_gate_p lo_gate_n vdd vss lo_buffer
+xlo lo_p lo_n lo_gate_p lo_gate_n vdd_lo vss lo_buffer
+
+* supply ammeter of the LO buffer, zero in use
+vsense_lo vdd vdd_lo dc 0
 
 * LO lines from the buffer to the four quad gates
 cwire_lop lo_gate_p vss 30f

@@ -82,11 +82,6 @@ echo "block_supply_v = $&supply_v"
 echo "block_n0_rest_v = $&n0_rest"
 echo "block_n0_rest_n_v = $&n0_rest_n"
 
-* static transfer, gate to n0
-dc vdiff_a -0.5 0.5 0.01
-let n0_difference = v(xa.n0_p) - v(xa.n0_n)
-wrdata transfer.dat n0_difference
-
 * spot frequencies
 foreach frequency 1e5 1e7 2.43e9 2.44e9 2.45e9
   ac lin 1 $frequency $frequency

@@ -119,6 +119,7 @@ def edges(frequency, response):
 def block_parameters():
     say("block simulations")
     output = spice("blocks.sp", "blocks.log")
+    spice("transfer.sp", "transfer.log")
     supply = echoed(output, "block_supply_v")
     n0_rest = echoed(output, "block_n0_rest_v")
 
