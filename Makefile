@@ -4,7 +4,7 @@ SIGNOFF ?= signoff
 CONFIG := signoff/mixer.toml
 VVP := build/range_ctrl.vvp
 
-.PHONY: all rtl chain test measure signoff preroll crossings layout layout-png clean
+.PHONY: all rtl chain test measure signoff preroll crossings curves layout layout-png clean
 
 all: rtl
 
@@ -48,6 +48,14 @@ crossings: rtl
 # long pre-roll runs, recorded in doc/preroll.md
 preroll: rtl
 	bash scripts/preroll.sh
+
+# datasheet curves at tt on the extracted core, outside CI; CURVES_MODEL names an optional CSV of model points
+curves: layout build/venv/bin/python
+	CURVES_MODEL="$(CURVES_MODEL)" bash scripts/curves/run.sh
+
+# plotting environment for the curves
+build/venv/bin/python:
+	python3 -m venv build/venv && build/venv/bin/pip install matplotlib || { rm -rf build/venv; exit 1; }
 
 # draw the mixer core
 layout:
