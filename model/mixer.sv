@@ -5,12 +5,12 @@ module mixer_model #(
     parameter real StepNs        = 0.005,
     parameter real SupplyNominal = 1.8,
     // port to gate at 2.44 GHz, V/V
-    parameter real MatchGain     = 1.78,
+    parameter real MatchGain     = 1.75,
     // effective transconductance into the quad at 2.44 GHz, and its cubic term
-    parameter real Gm            = 9.0e-3,
-    parameter real Gm3           = -0.06,
-    // differential RF current at which one side of the quad runs out of current
-    parameter real ClipCurrent   = 0.7e-3,
+    parameter real Gm            = 8.9e-3,
+    parameter real Gm3           = -0.04,
+    // fall of each side's current at which its quad side clips
+    parameter real ClipCurrent   = 0.5e-3,
     // quad current to differential IF at 10 MHz, per range
     parameter real RtHigh        = 1000.0,
     parameter real RtLow         = 250.0,
@@ -50,7 +50,7 @@ module mixer_model #(
   localparam real PoleHighAt10 = 1.0 / $sqrt(1.0 + (Reference / PoleHigh) ** 2);
   localparam real PoleLowAt10 = 1.0 / $sqrt(1.0 + (Reference / PoleLow) ** 2);
 
-  real gate, current, commuted, ladder, pole, transresistance;
+  real gate, current, side_p, side_n, commuted, ladder, pole, transresistance;
   real ladder_last, pole_last, coupled, supply_last, supply_slope, ripple;
   real pole_weight, pole_feedback;
   real signal_p, signal_n;
@@ -70,13 +70,18 @@ module mixer_model #(
     #(StepNs / 2.0);
     forever begin
 
-      // match and transconductor, clipped where a quad side runs dry
+      // match and transconductor, half the current on each side
       gate = MatchGain * rf;
       if (gate > GateLimit) gate = GateLimit;
       if (gate < -GateLimit) gate = -GateLimit;
       current = Gm * gate + Gm3 * gate ** 3;
-      if (current > ClipCurrent) current = ClipCurrent;
-      if (current < -ClipCurrent) current = -ClipCurrent;
+
+      // clip each side where its quad current runs out
+      side_p = 0.5 * current;
+      side_n = -0.5 * current;
+      if (side_p < -ClipCurrent) side_p = -ClipCurrent;
+      if (side_n < -ClipCurrent) side_n = -ClipCurrent;
+      current = side_p - side_n;
 
       // commutation by the LO's sign
       commuted = (lo >= 0.0) ? current : -current;

@@ -119,38 +119,44 @@ def edges(frequency, response):
 def block_parameters():
     say("block simulations")
     output = spice("blocks.sp", "blocks.log")
-    spice("transfer.sp", "transfer.log")
     supply = echoed(output, "block_supply_v")
     n0_rest = echoed(output, "block_n0_rest_v")
 
     spots = {}
     for frequency in ("1e5", "1e7", "2.43e9", "2.44e9", "2.45e9"):
-        row = table(f"spot_{frequency}", 15)[0][1:]
+        row = table(f"spot_{frequency}", 17)[0][1:]
         spots[float(frequency)] = dict(zip(
-            ("gate_re", "gate_im", "gate_out_re", "gate_out_im", "inject_re", "inject_im", "out_re", "out_im", "match", "high", "low",
+            ("gate_re", "gate_im", "n0_re", "n0_im", "out_re", "out_im", "inject_re", "inject_im",
+             "inject_out_re", "inject_out_im", "match", "high", "low",
              "supply_p_re", "supply_p_im", "supply_n_re", "supply_n_im"), row))
 
-    # transconductance into n0: the gate's n0 voltage over n0's impedance, which the 1 A injection gives twice over
+    # transconductance into n0: the current that n0's impedance needs for its voltage, per volt at the gates
+    # The 1 A differential injection gives twice the impedance of one side.
     def gm(frequency):
         spot = spots[frequency]
         impedance = complex(spot["inject_re"], spot["inject_im"]) / 2.0
-        return abs(complex(spot["gate_re"], spot["gate_im"]) / impedance), abs(impedance)
+        current = complex(spot["n0_re"], spot["n0_im"]) / impedance
+        return abs(current / complex(spot["gate_re"], spot["gate_im"])), abs(impedance)
 
     gm_low, ohm_low = gm(1e5)
     gm_if, _ = gm(1e7)
-    gm_rf = np.mean([gm(f)[0] for f in (2.43e9, 2.44e9, 2.45e9)])
-
-    # static transfer: odd part of the differential current, and where a quad side runs dry
-    transfer = table("transfer.dat", 1)
-    # n0 falls on the side whose current rises, so the sign is turned to read as a current
-    drive, current = transfer[:, 0], -transfer[:, 1] / ohm_low
-    odd = (current - np.interp(-drive, drive, current)) / 2.0
-    small = abs(drive) <= 0.1 + 1e-9
-    fit = np.polyfit(drive[small], odd[small], 3)
-    g3, g1 = fit[0], fit[2]
+    gm_rf = float(np.mean([gm(f)[0] for f in (2.43e9, 2.44e9, 2.45e9)]))
+    _, ohm_rf = gm(2.44e9)
     quad_current = (supply - n0_rest) / ohm_low
-    plateau = float(np.max(abs(odd)))
-    loss = gm_rf / g1
+
+    # large-signal transconductance at 2.44 GHz: its fall below the clip gives the cubic term
+    say("large-signal run")
+    output = spice("large_signal.sp", "large_signal.log")
+    gate = np.array([float(x) for x in re.findall(r"(?m)^level_gate_v = (\S+)\s*$", output)])
+    n0 = np.array([float(x) for x in re.findall(r"(?m)^level_n0_v = (\S+)\s*$", output)])
+    if len(gate) != 12 or len(n0) != 12 or not np.all(np.isfinite(gate * n0)) or np.any(gate <= 0):
+        raise BenchError(f"the large-signal run printed {len(gate)} gate and {len(n0)} n0 levels, not 12 each")
+    describing = n0 / ohm_rf / gate
+    below = gate < quad_current / gm_rf
+    if below.sum() < 3:
+        raise BenchError("fewer than three large-signal levels lie below the clip")
+    slope, small = np.polyfit(gate[below] ** 2, describing[below], 1)
+    g3 = gm_rf * (4.0 / 3.0) * slope / small
 
     high_low, high_high, _ = edges(*response_columns(0))
     low_low, low_high, _ = edges(*response_columns(1))
@@ -160,8 +166,8 @@ def block_parameters():
         "SupplyNominal": supply,
         "MatchGain": spots[2.44e9]["match"],
         "Gm": gm_rf,
-        "Gm3": g3 * loss,
-        "ClipCurrent": plateau * loss,
+        "Gm3": g3,
+        "QuadCurrent": quad_current,
         "RtHigh": spot["high"] / gm_if,
         "RtLow": spot["low"] / gm_if,
         "SupplyPRe": spot["supply_p_re"],
@@ -170,10 +176,9 @@ def block_parameters():
         "SupplyNIm": spot["supply_n_im"],
     }
     block = {
-        "gm_dc": g1, "gm_if": gm_if, "gm_rf": gm_rf, "loss": loss, "quad_current": quad_current,
-        "ladder_ohm": ohm_low, "drive": drive, "odd": odd,
+        "gm_low": gm_low, "gm_if": gm_if, "gm_rf": gm_rf, "loss": gm_rf / gm_if, "quad_current": quad_current,
+        "gate": gate, "describing": describing / small,
         "edges_high": (high_low, high_high), "edges_low": (low_low, low_high),
-        "plateau": plateau,
     }
     return parameters, block
 
@@ -265,16 +270,42 @@ def compression_point(gain_at, start_dbm=-40.0):
     return (low + high) / 2.0
 
 
-def static_gain(block, parameters, dbm_level):
-    """Gain of the measured static curve to the fundamental, scaled like the model's, in dB."""
-    amplitude = amplitude_at(dbm_level) * parameters["MatchGain"]
+def describing(amplitude, gm, gm3, clip):
+    """Fundamental of the model's clipped cubic for one gate amplitude, over gm, in dB."""
     phase = np.linspace(0.0, 2.0 * math.pi, 721)[:-1]
-    drive = amplitude * np.sin(phase)
-    if amplitude > block["drive"][-1]:
-        raise BenchError("the static sweep does not reach this drive")
-    current = np.interp(drive, block["drive"], block["odd"])
-    fundamental = 2.0 * np.mean(current * np.sin(phase))
-    return db(fundamental / amplitude)
+    gate = amplitude * np.sin(phase)
+    limit = math.sqrt(gm / (-3.0 * gm3)) if gm3 < 0 else 1.0e3
+    gate = np.clip(gate, -limit, limit)
+    current = gm * gate + gm3 * gate ** 3
+    current = np.maximum(0.5 * current, -clip) - np.maximum(-0.5 * current, -clip)
+    return db(2.0 * np.mean(current * np.sin(phase)) / amplitude / gm)
+
+
+def clip_current(gate_1db, gm, gm3, quad_current):
+    """Per-side clip that puts the model's 1 dB point on the large-signal run's, 60 steps."""
+    if describing(gate_1db, gm, gm3, 1.0) <= -1.0:
+        raise BenchError("the cubic term alone compresses 1 dB below the large-signal run's point")
+    low, high = 0.05 * quad_current, 20.0 * quad_current
+    if describing(gate_1db, gm, gm3, high) <= -1.0 or describing(gate_1db, gm, gm3, low) > -1.0:
+        raise BenchError("no clip current between 0.05 and 20 times the quad current fits")
+    for _ in range(60):
+        middle = math.sqrt(low * high)
+        if describing(gate_1db, gm, gm3, middle) > -1.0:
+            high = middle
+        else:
+            low = middle
+    return math.sqrt(low * high)
+
+
+def block_compression(block, parameters):
+    """Available power at which the large-signal run's transconductance has fallen 1 dB."""
+    level = 20.0 * np.log10(block["describing"])
+    if level[-1] > -1.0:
+        raise BenchError("the large-signal run does not reach 1 dB of compression")
+    index = int(np.argmax(level <= -1.0))
+    share = (level[index - 1] + 1.0) / (level[index - 1] - level[index])
+    gate = block["gate"][index - 1] + share * (block["gate"][index] - block["gate"][index - 1])
+    return gate, dbm(gate / parameters["MatchGain"])
 
 
 def edges_from(low_mhz, pole_mhz):
@@ -319,13 +350,18 @@ def chain():
 def main():
     parameters, block = block_parameters()
 
+    # per-side clip from the large-signal run's 1 dB point
+    gate_1db, _ = block_compression(block, parameters)
+    parameters["ClipCurrent"] = clip_current(gate_1db, parameters["Gm"], parameters["Gm3"], parameters["QuadCurrent"])
+    del parameters["QuadCurrent"]
+
     # IF poles: the coupling high-pass from the high range, one low-pass pole per range
     high_pass, pole_high = fit_poles([edge / 1e6 for edge in block["edges_high"]])
     _, pole_low = fit_poles([block["edges_low"][0] / 1e6, block["edges_low"][1] / 1e6])
     parameters.update(HighPassMhz=high_pass, PoleHighMhz=pole_high, PoleLowMhz=pole_low)
     for key, value in parameters.items():
         say(f"parameter {key} = {value:.6g}")
-    say(f"gm {block['gm_dc'] * 1e3:.3f} mS static, {block['gm_if'] * 1e3:.3f} mS at 10 MHz, {block['gm_rf'] * 1e3:.3f} mS at 2.44 GHz")
+    say(f"gm {block['gm_low'] * 1e3:.3f} mS at 100 kHz, {block['gm_if'] * 1e3:.3f} mS at 10 MHz, {block['gm_rf'] * 1e3:.3f} mS at 2.44 GHz")
 
     say("model runs")
     program = compile_model(parameters, STEP_NS, "rf")
@@ -348,9 +384,16 @@ def main():
     iip3 = level + db(fundamental / intermodulation) / 2.0
     iip3_block = dbm(math.sqrt(4.0 / 3.0 * abs(parameters["Gm"] / parameters["Gm3"])) / parameters["MatchGain"])
 
-    # 1 dB compression of the model and of the measured static curve
+    # 1 dB compression of the model and of the large-signal run
     p1db = compression_point(lambda level: tone_gain(program, level, True))
-    p1db_block = compression_point(lambda level: static_gain(block, parameters, level))
+    _, p1db_block = block_compression(block, parameters)
+
+    # gain against available power for the datasheet's curve
+    with open(RUN / "gain_vs_power.csv", "w") as points:
+        points.write("range,p_avail_dbm,gain_db\n")
+        for high, name in ((True, "high"), (False, "low")):
+            for level in (-40.0, -30.0, -25.0, -20.0, -15.0, -10.0):
+                points.write(f"{name},{level:g},{tone_gain(program, level, high):.4f}\n")
 
     # supply rejection with 20 mV of 10 MHz ripple, LO running, no RF
     ripple = 0.02
