@@ -40,8 +40,9 @@ from ``signoff run signoff/mixer.toml`` on the schematic unless the row says oth
      - serious
      - The model's gm is the effective transconductance into the frozen quad with bleeders and
        wire loads. The IF flat gain includes the coupling divider.
-     - model bench at every corner.
-     - not built (listed in signoff/pending)
+     - model bench at every corner: gain_error_db (row model_agreement, at most 1 dB) and
+       product_error_db, the product of the block parameters against the chain transient.
+     - covered. The gm is referred to the measured gate voltage (doc/failures/model.md).
    * - 4
      - The first CPU budget left out the extracted chain, the flow and the faults.
      - serious
@@ -100,9 +101,10 @@ from ``signoff run signoff/mixer.toml`` on the schematic unless the row says oth
      - With the bleeders the RF current clips at the quad's DC current, which a cubic term
        does not show.
      - minor
-     - The model carries a hard clip.
-     - model bench (iip3)
-     - not built (listed)
+     - Each side of the model clips where its current has fallen by a fitted clip current,
+       taken from a large-signal run of the frozen quad at 2.44 GHz.
+     - model bench: p1db_dbm beside block_p1db_dbm, iip3_dbm beside block_iip3_dbm.
+     - covered
    * - 12
      - Noise is set by the transconductor and bleeders, not R_p.
      - minor
@@ -114,7 +116,7 @@ from ``signoff run signoff/mixer.toml`` on the schematic unless the row says oth
    * - 13
      - R_p of 200 ohm cannot be one narrow unit, and a narrow ladder unit is mostly head.
      - minor
-     - R_p is one unit at w = 5 um. Ladder units are w = 2 um, l = 3.1 um.
+     - R_p is one unit at w = 5 um. Ladder units are res_high_po_2p85 at l = 4.92 um (R3.3).
      - s11 and range_step at every corner.
      - covered
    * - 14

@@ -4,7 +4,7 @@ The first model bench read 0.57 to 0.95 dB below the chain transient (gain_error
 
 ## Cause
 
-The transconductance was taken per volt of the bench's drive source, which feeds the gates through R_p. At 2.44 GHz the gate capacitance against R_p leaves only 0.89 of the drive on the gates (a 15-level large-signal run at tt), so the effective transconductance read 1.0 dB low while the match gain already stood for the gate voltage. The frozen quad's loss at the common source is real and stays in the model (0.6 dB at tt).
+The transconductance was taken per volt of the bench's drive source, which feeds the gates through R_p. At 2.44 GHz the gate capacitance against R_p leaves only 0.89 of the drive on the gates (benches/model/large_signal.sp at tt, smallest level), so the effective transconductance read 1.0 dB low while the match gain already stood for the gate voltage. The frozen quad's loss at the common source is real and stays in the model (0.6 dB at tt).
 
 The cubic term and the clip came from a DC sweep of the gate voltage. At DC the bias loops follow the sweep and the loaded ladder side runs out of headroom, so that curve clipped at about 1.05 mA and put the model's 1 dB compression at -22.6 dBm at ss_cold, against 1.11 dB of low-range compression at -15 dBm in the transistor chain.
 
