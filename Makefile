@@ -4,7 +4,7 @@ SIGNOFF ?= signoff
 CONFIG := signoff/mixer.toml
 VVP := build/range_ctrl.vvp
 
-.PHONY: all rtl chain test measure signoff preroll crossings layout layout-png clean
+.PHONY: all rtl chain test measure signoff preroll crossings layout layout-png clean logic reset-test flow
 
 all: rtl
 
@@ -22,6 +22,18 @@ chain: rtl
 # measurement library tests
 measure:
 	bash tests/measure.sh
+
+# range control bench around the model, then its reset test
+logic:
+	bash tests/logic/run.sh
+
+# range control reset test alone
+reset-test:
+	bash tests/logic/run.sh reset
+
+# range control through the stock OpenROAD flow on sky130hd
+flow:
+	bash flow/run.sh
 
 # every check of the three configurations: the drawn core first, then the mixer with the
 # crossing run beside it (its log is printed after the mixer's)
