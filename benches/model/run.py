@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Model bench: block simulations, the real-number model and one chain transient."""
+"""Model bench"""
 
 import math
 import os

@@ -48,7 +48,7 @@ The mismatch rows (psrr and range_step_mismatch) run 10 fixed-seed samples at tt
 
 ## Running it
 
-You need the tools of this machine kind: ngspice 45 with XSPICE and its Icarus co-simulation (ivlng), Icarus Verilog 13, Magic 8.3 and Netgen 1.5 (layout, extraction and LVS), KLayout's Python module for the layout picture, GNU make, the SKY130 PDK under `$PDK_ROOT`, and `signoff`, the project's sign-off tool. `signoff` runs every bench at every corner and judges each figure against signoff/mixer.limits.toml, and checks the drawn core (DRC, LVS, extraction and its own bench) against signoff/core.limits.toml. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
+You need the tools of this machine kind: ngspice 45 with XSPICE and its Icarus co-simulation (ivlng), Icarus Verilog 13, Magic 8.3 and Netgen 1.5 (layout, extraction and LVS), OpenROAD-flow-scripts with Yosys and OpenROAD in `$FLOW_HOME` (the range control's flow), Python 3 with NumPy (the model bench), KLayout's Python module for the layout picture, GNU make, the SKY130 PDK under `$PDK_ROOT`, and `signoff`, the project's sign-off tool. `signoff` runs every bench at every corner and judges each figure against signoff/mixer.limits.toml, and checks the drawn core (DRC, LVS, extraction and its own bench) against signoff/core.limits.toml. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
 
 To run the whole chain at the typical corner and print its figures:
 
@@ -62,7 +62,9 @@ To run the tests (this is what CI calls):
 make test
 ```
 
-`make test` compiles the range control, runs the measurement library's tests, draws the core with `make layout`, and then runs `signoff run signoff/core.toml`, and `signoff run signoff/mixer.toml` with `signoff run signoff/crossing.toml` beside it, and prints the sign-off runs' wall time. signoff/crossing.toml holds the project's own rows for the chain at the crossing ss, 1.62 V, 85 C, high R and C, where the chain once stopped (doc/failures/chain.md). `make crossings` (outside CI) runs every block's shortest bench and the chain at four crossings of process, supply, temperature and passives, recorded in doc/crossings.md. `make layout-png` redraws doc/layout.png with `$PYTHON_EXE`. `make preroll` repeats the chain with a 1.5 us pre-roll and one supply sample with a 1.2 us pre-roll, and writes their agreement with the CI runs to doc/preroll.md.
+`make model` runs the model bench at the typical corner, `make logic` the range control's self-checking testbench and reset test in Icarus, and `make flow` the range control through the stock OpenROAD flow.
+
+`make test` compiles the range control, runs the measurement library's tests, draws the core with `make layout`, and then runs `signoff run signoff/core.toml`, and `signoff run signoff/mixer.toml` with `signoff run signoff/crossing.toml` beside it, and prints the sign-off runs' wall time. signoff/crossing.toml holds the project's own rows for the chain at the crossing ss, 1.62 V, 85 C, high R and C, where the chain once stopped (doc/failures/chain.md). `make crossings` (outside CI) runs every block's shortest bench and the chain at four crossings of process, supply, temperature and passives, recorded in doc/crossings.md. `make layout-png` redraws doc/layout.png with `$PYTHON_EXE`. `make preroll` repeats the chain with a 1.5 us pre-roll and one supply sample with a 1.2 us pre-roll, and writes their agreement with the CI runs to doc/preroll.md. `make curves`, `make two-tone` and `make power` make the datasheet's curves, its transistor two-tone intercept and its power per block at tt, outside CI. `make release` runs `signoff run --release` on each configuration.
 
 ## Ports
 
@@ -94,11 +96,11 @@ A stopped LO leaves each LO chain at its trip point or at a rail, and the quad m
 | range_ctrl | rtl/range_ctrl.sv | synchronisers, decoder, make-before-break, settling counter |
 | mixer_top | circuits/top.spice | the cells above with estimated wire loads outside the drawn core |
 | mixer_core layout | layout/mixer_core.tcl | Magic script that places the kit's device generators and wires them; `make layout` writes build/layout/mixer_core.gds |
+| model | model/mixer.sv | real-number SystemVerilog model of the chain, with parameters from benches/model/run.py |
+| range_ctrl flow | flow/ | the kit's stock OpenROAD flow on sky130hd, run by flow/run.sh |
 
 Every circuit is hand-written SPICE on the kit's nfet_01v8, pfet_01v8, res_high_po and cap_mim_m3_1, except the matching coil, which is an inductor with its series loss because the coil is off-chip. The benches are plain ngspice decks in benches/. Their shared DFT and phase-margin code is benches/lib/measure.inc, tested by tests/measure.sh on the decks in tests/cases/. Design failures met so far, with their causes and fixes, are in doc/failures/, and doc/design_review.rst keeps the plan review's findings with the run that covers each.
 
-## Not done yet
-
-The real-number model, the range control's self-checking bench, reset test and ORFS flow, the model and logic faults and the datasheet belong to the next release. signoff/pending lists each of them, together with every row that is not met.
+## References
 
 The design follows B. Razavi, "The R-2R and C-2C Ladders", IEEE Solid-State Circuits Magazine, 2019, section "The R-2R Ladder", for the ladder's Norton equivalent and the mixer whose downconverted current is injected into one ladder node.
