@@ -22,6 +22,7 @@ chain: rtl
 # measurement library tests
 measure:
 	bash tests/measure.sh
+	bash tests/noise.sh
 
 # every check of the three configurations: the drawn core first, then the mixer with the
 # crossing run beside it (its log is printed after the mixer's)
