@@ -96,13 +96,13 @@ xcasbias vcas dref vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.
 * vdd - Vsg_p + Vt_n: the load diode at the OTA's current density, then an input device near threshold
 xvtp va va vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xvtsrc vt pflat vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xvtn vt vt va vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xvtn vt vt va vss sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xvtsink va dref vss vss sky130_fd_pr__nfet_01v8 w=1.2 l=1 ad=0.348 as=0.348 pd=2.98 ps=2.98
 
 * vcm, bottom of the window
-* Vgs_n + Vdsat: the input device at the OTA's current density over 8.3 kohm for the tail
+* Vgs_n + Vdsat: one unit of the OTA's input pair at its current over 8.3 kohm for the tail
 xvbsrc vbot pflat vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xvbn vbot vbot vtail vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xvbn vbot vbot vtail vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xvbtail vtail vss vss sky130_fd_pr__res_high_po w=1.41 l=35
 
 * vcm, midpoint of the window
@@ -113,7 +113,7 @@ xcvcm vcm_ref vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 
 * vcm buffer
 * The followers' R_b currents after an n0 step flow into vcm. Behind the 75 kohm divider they
-* took about 0.5 us to settle, so a unity-gain OTA with the followers' own input stage drives vcm.
+* took about 0.5 us to settle, so a unity-gain OTA drives vcm.
 xbuf_in vbuf_d vcm_ref vbuf_t vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xbuf_fb vcm vcm_probe vbuf_t vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * loop-gain probe, output to inverting gate

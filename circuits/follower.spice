@@ -28,8 +28,16 @@ xtail4 tail ib vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58
 
 * input pair and mirror load
 * The bias block copies this stage to set vcm, so change both together.
-xinn mirror inn tail vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xinp stage1 inp tail vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* 4 units of 8 um at L = 1 um a side: the pair's flicker and thermal noise set most of the noise figure,
+* and this area and gm lowered it from 16.7 to 12.7 dB at tt against 4 um at L = 0.5 um (noise bench)
+xinn0 mirror inn tail vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xinn1 mirror inn tail vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xinn2 mirror inn tail vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xinn3 mirror inn tail vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xinp0 stage1 inp tail vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xinp1 stage1 inp tail vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xinp2 stage1 inp tail vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xinp3 stage1 inp tail vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 * L = 0.15 um keeps the mirror node high enough for the input window at ss_cold
 xldm mirror mirror vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xldo stage1 mirror vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -66,8 +74,9 @@ xsink7 out ib vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 
 xsink8 out ib vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xsink9 out ib vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* Miller compensation, 0.33 pF with 1.2 kohm nulling resistor
+* Miller compensation, 0.55 pF with 1.2 kohm nulling resistor
+* The wider input pair raised the unity-gain frequency, and 0.33 pF left 57 deg of margin at tt.
 xrz stage1 comp vss sky130_fd_pr__res_high_po w=1.41 l=4
-xcm comp out sky130_fd_pr__cap_mim_m3_1 w=12.7 l=12.7
+xcm comp out sky130_fd_pr__cap_mim_m3_1 w=16.6 l=16.6
 
 .ends follower
