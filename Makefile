@@ -34,6 +34,7 @@ power: layout
 # measurement library tests
 measure:
 	bash tests/measure.sh
+	bash tests/noise.sh
 
 # range control bench around the model, then its reset test
 logic:
