@@ -112,7 +112,7 @@ from ``signoff run signoff/mixer.toml`` on the schematic unless the row says oth
        res_high_po model) at tt gave 1.82 nV/rtHz, the 4kTR of
        200 ohm, so poly resistors make noise in .noise.
      - noise bench at every corner.
-     - run. The estimate misses the stretch limit (listed)
+     - run. The split estimate meets the stretch limit (R4.1, R4.2)
    * - 13
      - R_p of 200 ohm cannot be one narrow unit, and a narrow ladder unit is mostly head.
      - minor
@@ -123,8 +123,10 @@ from ``signoff run signoff/mixer.toml`` on the schematic unless the row says oth
      - An asynchronous reset swaps both taps at once, and its release is not synchronised.
      - minor
      - Tap drivers turn on faster than off. rst_n release is synchronised in range_ctrl.
-     - chain (reset release through d_cosim). The logic reset test belongs to the third release.
-     - partly covered
+     - chain (reset release through d_cosim). The logic testbench resets in the middle of every
+       cycle of a change in both directions and reads both taps after every change of either.
+       The reset test fails on any unknown output.
+     - covered
    * - 15
      - settle_us passes a bias stuck at zero current.
      - minor
@@ -308,3 +310,64 @@ a row names another run.
        (doc/failures/bias_loops.md).
      - stability bench at every corner and crossing, row stability_bias.
      - covered
+
+Fourth review
+-------------
+
+Rows R4.1 to R4.4 are the repairs of the second release and what was found while the model was
+built. Figures are from the release run (``make release``, 2026-12-25) unless a row names another
+run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 26 22 10
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Status
+   * - R4.1
+     - The noise estimate took every device's noise at 10 MHz with the quad frozen. The
+       transconductor pair then made 61 % of it, 94 % of which was flicker noise that the
+       switching quad moves to the LO's harmonics (a .noise run of the second release at tt).
+     - moderate
+     - The estimate is split at the quad. Devices ahead of it are read at 2.42 and 2.44 GHz and
+       compared with the source in the same sideband, and devices behind it at 10 MHz, referred
+       to the input through the conversion gain of a short switching run.
+     - noise bench at every corner. tests/noise.sh feeds the combination known numbers and four
+       bad inputs.
+     - covered
+   * - R4.2
+     - After the split the followers' input pairs made 84 to 88 % of the device noise, and the
+       estimate read 15.2 to 18.1 dB against the stretch limit of 15 dB.
+     - minor
+     - Four 8 um units at L = 1 um a side in the follower's input pair, the Miller capacitor raised
+       from 0.33 to 0.55 pF to keep the phase margin, and the vcm replicas in the bias block resized
+       to the new input device.
+     - noise, stability, chain, ifbw and startup at every corner.
+     - covered. The estimate reads 12.7, 11.2 and 14.2 dB at tt, ss_cold and ff_hot, and every
+       other row holds.
+   * - R4.3
+     - The model read 0.57 to 0.95 dB below the chain, because its transconductance was taken per
+       volt of the bench's drive source, and its compression came from a DC sweep that the bias
+       loops follow.
+     - serious
+     - Transfers are referred to the measured gate voltage, and the cubic term and each side's
+       clip come from a large-signal run at 2.44 GHz (doc/failures/model.md).
+     - model bench at every corner, row model_agreement (at most 1 dB), and product_error_db
+       against the plan's 0.3 dB.
+     - covered. gain_error_db 0.29, 0.11 and 0.35 dB, product_error_db 0.30, 0.12 and 0.36 dB
+       at tt, ss_cold and ff_hot.
+   * - R4.4
+     - The range control had no self-checking testbench, reset test or flow, and no planted fault
+       showed that a figure of the model is watched.
+     - serious
+     - tests/logic (testbench around the model and reset test), flow/run.sh (stock flow on
+       sky130hd, slow and fast with a 5 % derate), the faults logic_break_before_make and
+       no_miller_cap.
+     - rows logic_bench, logic_reset and flow_*, and both faults in the mixer sign-off.
+     - covered. 0 of 1515 checks failed, no unknown output, worst slack 0.085 ns (hold, fast
+       corner), no violation. Both faults are caught.
+

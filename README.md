@@ -15,36 +15,49 @@ sel_high, sel_low, clk, rst_n --> range_ctrl --------------+--> settling
 
 ![The drawn mixer_core: the two ladders' units interleaved in one row at the top, the tap switches and drivers beside them, the quad below, and the transconductor with its bleeders at the bottom](doc/layout.png)
 
-The figures below come from one run of `make test` in CI on a clean clone (`signoff run signoff/core.toml`, then `signoff run signoff/mixer.toml`), on 2026-12-25, in ngspice 45 at the corners tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, high R and C) and ff_hot (ff, 1.98 V, 85 C, low R and C). In that run every bench simulates mixer_core as extracted from its drawn layout by Magic, with the wiring's capacitance (parasitics "c", no wire resistance), and every other cell (rf_match, lo_buffer, followers, bias) from its schematic with the estimated wire loads of circuits/top.spice. The Source column says which. A row that misses is listed in signoff/pending.
+The figures below come from one run of `make release` (`signoff run --release` on signoff/core.toml, then on signoff/mixer.toml with signoff/crossing.toml beside it), on 2026-12-25 from 06:11 to 06:52 UTC, in ngspice 45 at the corners tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, high R and C) and ff_hot (ff, 1.98 V, 85 C, low R and C). In that run every bench simulates mixer_core as extracted from its drawn layout by Magic, with the wiring's capacitance (parasitics "c", no wire resistance), and every other cell (rf_match, lo_buffer, followers, bias) from its schematic with the estimated wire loads of circuits/top.spice. The Source column says which. A row that misses is listed in signoff/pending. doc/datasheet.md carries the same figures with the curves, the model's parameters and the power of each block.
+
+Verdicts of that run: SIGNOFF PASS for core and crossing, and SIGNOFF OPEN for mixer, whose only failing row is the project's low_range_compression, which three recorded attempts show out of reach. `make release` exited 0.
 
 | Row | Limit | tt | ss_cold | ff_hot | Source | Status |
 |---|---|---|---|---|---|---|
-| Conversion gain, high range (chain.gain_high_db) | at least 12 dB | 15.99 | 17.02 | 14.61 | extracted core | met |
+| Conversion gain, high range (chain.gain_high_db) | at least 12 dB | 15.81 | 16.81 | 14.43 | extracted core | met |
 | Range step, high to low (chain.range_step_db) | 11.5 to 12.5 dB | 11.85 | 11.80 | 11.79 | extracted core | met |
-| Range step over 10 mismatch samples at tt (range_step_mismatch, own row) | 11.5 to 12.5 dB | 11.79 to 11.91 | | | extracted core | met |
-| Range step of the drawn core alone (core.range_step_db, core_range_step) | 11.5 to 12.5 dB | 11.94 | 11.96 | 11.85 | extracted core | met |
+| Range step over 10 mismatch samples at tt (range_step_mismatch, own row) | 11.5 to 12.5 dB | 11.80 to 11.91 | | | extracted core | met |
+| Range step of the drawn core alone (core.range_step_db, core_range_step) | 11.5 to 12.5 dB | 11.94 | 11.95 | 11.85 | extracted core | met |
 | IF frequency (chain.if_freq_mhz) | 9.9 to 10.1 MHz | 10.00 | 10.00 | 10.00 | extracted core | met |
 | Power, LO running (chain.power_mw) | at most 16 mW at tt | 10.77 | | | extracted core | met |
-| Supply rejection, worst of 10 mismatch samples (supply.psrr_db) | at least 30 dB | 50.2 | | | extracted core | met |
+| Supply rejection, worst of 10 mismatch samples (supply.psrr_db) | at least 30 dB | 50.4 | | | extracted core | met |
 | S11 at 2.44 GHz (s11.s11_db) | at most -6 dB | -30.1 | -18.9 | -22.9 | extracted core | met |
-| IF -3 dB bandwidth, high range (ifbw.bw_high_mhz) | at least 30 MHz | 135 | 111 | 164 | extracted core | met |
-| Follower phase margin, each side (stability.pm_pos_deg, pm_neg_deg) | at least 50 deg | 74.0 | 80.5 | 69.4 | extracted core | met |
-| vcm buffer phase margin (stability.pm_vcm_deg) | at least 50 deg | 106.6 | 104.8 | 107.4 | extracted core | met |
+| IF -3 dB bandwidth, high range (ifbw.bw_high_mhz) | at least 30 MHz | 136.9 | 109.7 | 173.5 | extracted core | met |
+| Follower phase margin, each side (stability.pm_pos_deg, pm_neg_deg) | at least 50 deg | 75.5 | 84.4 | 68.4 | extracted core | met |
+| vcm buffer phase margin (stability.pm_vcm_deg) | at least 50 deg | 105.7 | 104.4 | 105.9 | extracted core | met |
 | Bias loops, worst phase margin (stability.pm_bias_deg) | at least 50 deg | 68.3 | 71.6 | 66.1 | extracted core | met |
-| Bias start-up after 1 and 100 us ramps, latest of every bias output (startup.settle_us) | at most 5 us | 1.08 | 2.05 | 0.57 | extracted core | met |
-| DSB noise figure, estimate (noise.nf_dsb_db, stretch) | at most 15 dB | 20.3 | 19.0 | 21.5 | extracted core | missed |
-| IIP3, from the model (stretch) | at least -15 dBm | | | | | model not built |
+| Bias start-up after 1 and 100 us ramps, latest of every bias output (startup.settle_us) | at most 5 us | 1.09 | 2.06 | 0.56 | extracted core | met |
+| Model gain against the chain transient, high range (model.gain_error_db) | at most 1 dB | 0.29 | 0.11 | 0.35 | model and extracted core | met |
+| Model conversion gain, high range (model.gain_high_db) | | 16.11 | 16.92 | 14.79 | model | |
+| Model conversion gain, low range (model.gain_low_db) | | 4.17 | 4.97 | 2.94 | model | |
+| Model gain against the chain, low range (model.gain_error_low_db) | | 0.20 | 0.05 | 0.29 | model and extracted core | |
+| IIP3, from the model (model.iip3_dbm, stretch) | at least -15 dBm | -3.1 | -5.0 | -3.9 | model | met |
+| DSB noise figure, estimate (noise.nf_dsb_db, stretch) | at most 15 dB | 12.7 | 11.2 | 14.2 | extracted core | met |
 | Low-range compression at -15 dBm (compress.compression_low_db, own row) | at most 1 dB | 0.52 | 1.11 | 0.79 | extracted core | missed at ss_cold, out of reach |
+| Range control testbench, failed checks (logic.failures) | 0 | 0 of 1515 | | | RTL in Icarus | met |
+| Range control reset test, unknown outputs (logic.unknown_outputs) | 0 | 0 | | | RTL in Icarus | met |
+| Setup slack at the slow and fast corners, 5 % derate (flow.setup_slack_slow_ns, _fast_ns) | at least 0 ns | 4.38, 4.81 | | | routed range_ctrl | met |
+| Hold slack at the slow and fast corners, 5 % derate (flow.hold_slack_slow_ns, _fast_ns) | at least 0 ns | 0.148, 0.085 | | | routed range_ctrl | met |
+| Routing and antenna violations (flow.route_violations) | 0 | 0 | | | routed range_ctrl | met |
 
-The drawn core measures 7502 um² and carries 431 fF of extracted wiring capacitance; it passes DRC and LVS against circuits/core.spice in the same run, and the planted layout fault (tests/faults/layout_wrong_unit.patch, one ladder unit wired to the wrong node) fails LVS. In that CI run (`.ci/run` on a clean clone, 8 cores, nothing else running) the three sign-off runs took 1600 s of wall time, with the crossing run beside the mixer run, and the whole of `make test` 1602 s. An earlier CI run without the crossing configuration gave the same figures in 1445 s. Power at ss_cold and ff_hot is 7.4 and 15.9 mW, and the limit applies at tt only.
+The model bench prints each part of the model beside the block figure that it came from (doc/datasheet.md, Model). The product of the block parameters reads 0.30, 0.12 and 0.36 dB above the chain transient at tt, ss_cold and ff_hot. On transistors, one two-tone run at tt (`make two-tone`, 2026-12-25) gives an IIP3 of -2.3 dBm against the model's -3.1 dBm. The logic and flow rows have no corners, because the testbench and reset test are RTL simulations and the flow runs its own sky130hd library corners (ss_100C_1v60 and ff_n40C_1v95).
 
-At the crossing ss, 1.62 V, 85 C, high R and C, signoff/crossing.toml holds the project's own rows for the chain with the extracted core: IF frequency 10.00 MHz, high-range gain 16.52 dB and range step 11.88 dB, all met (`signoff run signoff/crossing.toml` in the same CI run).
+The drawn core measures 7502 um² and carries 431 fF of extracted wiring capacitance; it passes DRC and LVS against circuits/core.spice in the same run, and the planted layout fault (tests/faults/layout_wrong_unit.patch, one ladder unit wired to the wrong node) fails LVS. The planted circuit faults no_startup (bias start-up devices removed) and no_miller_cap (follower compensation capacitor left out, which moves the model's upper IF pole from 134 to 595 MHz and the followers' phase margin from 75.5 to -17 deg at tt, in a model bench block run and a stability run of a patched copy) fail the startup and stability rows, and the planted logic fault logic_break_before_make fails the logic testbench (568 failed checks). Power at ss_cold and ff_hot is 7.4 and 15.9 mW, and the limit applies at tt only.
 
-The high-range gain is set by a gm reference loop (circuits/gm_ref.spice), which holds the transconductor's gm at a fixed multiple of 1/R of the ladder's poly. Over the four crossings of process, supply, temperature and passives in doc/crossings.md (schematic) it reads 14.24 to 17.25 dB, against 12.98 to 19.63 dB with the first release's beta multiplier.
+At the crossing ss, 1.62 V, 85 C, high R and C, signoff/crossing.toml holds the project's own rows for the chain with the extracted core: IF frequency 10.00 MHz, high-range gain 16.34 dB and range step 11.88 dB, all met (`signoff run signoff/crossing.toml --release` in the same run).
+
+The high-range gain is set by a gm reference loop (circuits/gm_ref.spice), which holds the transconductor's gm at a fixed multiple of 1/R of the ladder's poly. Over the four crossings of process, supply, temperature and passives in doc/crossings.md (schematic, second release) it reads 14.24 to 17.25 dB, against 12.98 to 19.63 dB with the first release's beta multiplier.
 
 ### Mismatch
 
-The mismatch rows (psrr and range_step_mismatch) run 10 fixed-seed samples at tt with the kit's mismatch switch (MC_MM_SWITCH = 1) on. In these models that draws mismatch for every nfet_01v8 and pfet_01v8, for the body and the contact heads of every res_high_po unit (its Pelgrom term and end term), and for the MIM capacitors; the matching coil is an ideal inductor with its loss and has no draw. Over the 10 samples the range step reads 11.79 to 11.91 dB and the high-range gain 15.13 to 17.51 dB. The differential IF carries an untrimmed DC offset; its worst over the same 10 samples is 14.2 mV (chain.if_offset_mv, sample 10, high range). It has no limit.
+The mismatch rows (psrr and range_step_mismatch) run 10 fixed-seed samples at tt with the kit's mismatch switch (MC_MM_SWITCH = 1) on. In these models that draws mismatch for every nfet_01v8 and pfet_01v8, for the body and the contact heads of every res_high_po unit (its Pelgrom term and end term), and for the MIM capacitors; the matching coil is an ideal inductor with its loss and has no draw. Over the 10 samples the range step reads 11.80 to 11.91 dB and the high-range gain 15.02 to 17.29 dB. The differential IF carries an untrimmed DC offset; its worst over the same 10 samples is 12.1 mV (chain.if_offset_mv, sample 4, high range). It has no limit.
 
 ## Running it
 
@@ -64,7 +77,7 @@ make test
 
 `make model` runs the model bench at the typical corner, `make logic` the range control's self-checking testbench and reset test in Icarus, and `make flow` the range control through the stock OpenROAD flow.
 
-`make test` compiles the range control, runs the measurement library's tests, draws the core with `make layout`, and then runs `signoff run signoff/core.toml`, and `signoff run signoff/mixer.toml` with `signoff run signoff/crossing.toml` beside it, and prints the sign-off runs' wall time. signoff/crossing.toml holds the project's own rows for the chain at the crossing ss, 1.62 V, 85 C, high R and C, where the chain once stopped (doc/failures/chain.md). `make crossings` (outside CI) runs every block's shortest bench and the chain at four crossings of process, supply, temperature and passives, recorded in doc/crossings.md. `make layout-png` redraws doc/layout.png with `$PYTHON_EXE`. `make preroll` repeats the chain with a 1.5 us pre-roll and one supply sample with a 1.2 us pre-roll, and writes their agreement with the CI runs to doc/preroll.md. `make curves`, `make two-tone` and `make power` make the datasheet's curves, its transistor two-tone intercept and its power per block at tt, outside CI. `make release` runs `signoff run --release` on each configuration.
+`make test` compiles the range control, runs the measurement library's and the noise combination's tests, draws the core with `make layout`, and then runs `signoff run signoff/core.toml`, and `signoff run signoff/mixer.toml` with `signoff run signoff/crossing.toml` beside it, and prints the sign-off runs' wall time. The mixer run holds the model bench, the range control's testbench and reset test, and its flow. signoff/crossing.toml holds the project's own rows for the chain at the crossing ss, 1.62 V, 85 C, high R and C, where the chain once stopped (doc/failures/chain.md). `make crossings` (outside CI) runs every block's shortest bench and the chain at four crossings of process, supply, temperature and passives, recorded in doc/crossings.md. `make layout-png` redraws doc/layout.png with `$PYTHON_EXE`. `make preroll` repeats the chain with a 1.5 us pre-roll and one supply sample with a 1.2 us pre-roll, and writes their agreement with the CI runs to doc/preroll.md. `make curves`, `make two-tone` and `make power` make the datasheet's curves, its transistor two-tone intercept and its power per block at tt, outside CI. `make release` runs `signoff run --release` on each configuration.
 
 ## Ports
 
@@ -99,7 +112,7 @@ A stopped LO leaves each LO chain at its trip point or at a rail, and the quad m
 | model | model/mixer.sv | real-number SystemVerilog model of the chain, with parameters from benches/model/run.py |
 | range_ctrl flow | flow/ | the kit's stock OpenROAD flow on sky130hd, run by flow/run.sh |
 
-Every circuit is hand-written SPICE on the kit's nfet_01v8, pfet_01v8, res_high_po and cap_mim_m3_1, except the matching coil, which is an inductor with its series loss because the coil is off-chip. The benches are plain ngspice decks in benches/. Their shared DFT and phase-margin code is benches/lib/measure.inc, tested by tests/measure.sh on the decks in tests/cases/. Design failures met so far, with their causes and fixes, are in doc/failures/, and doc/design_review.rst keeps the plan review's findings with the run that covers each.
+Every circuit is hand-written SPICE on the kit's nfet_01v8, pfet_01v8, res_high_po and cap_mim_m3_1, except the matching coil, which is an inductor with its series loss because the coil is off-chip. The benches are plain ngspice decks in benches/, except the model bench, a Python command (benches/model/run.py) that runs its own decks and an Icarus testbench of the model. Their shared DFT and phase-margin code is benches/lib/measure.inc, tested by tests/measure.sh on the decks in tests/cases/, and the noise estimate's combination is benches/lib/noise.inc, tested by tests/noise.sh. The range control's testbench and reset test are in tests/logic/. Design failures met so far, with their causes and fixes, are in doc/failures/, and doc/design_review.rst keeps the plan review's findings with the run that covers each.
 
 ## References
 

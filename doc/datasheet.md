@@ -47,52 +47,89 @@ After reset the high range is selected and settling is high. The select pins are
 | Event | Timing |
 |---|---|
 | rst_n release to the first counted edge | 2 rising edges of clk (synchroniser) |
-| select pin change to the new tap on | 3 rising edges of clk when the pins change between edges |
+| select pin change to the new tap on | 4 rising edges of clk when the pins change between edges (2 in the synchroniser, 1 to decode, 1 to switch) |
 | new tap on to old tap off | 1 clock cycle |
 | settling after reset or a change | exactly 32 rising edges of clk, restarted by a further change |
-| coupling time constant | 0.1 us, so 32 cycles at 50 MHz hold settling for about six time constants |
+| coupling time constant | 0.10 us at tt, 0.13 us at ss_cold, so 32 cycles at 50 MHz hold settling for five to six time constants |
 
 The logic testbench (tests/logic/range_ctrl_tb.sv, `make logic`) checks each of these rows and that neither tap is ever off together with the other, with the model's IF stepping 12.04 dB between the ranges. If the LO is stopped and restarted, apply a reset or write the range again before you use the IF, because a stopped LO buffer rests at its trip point or at a rail and the quad then carries almost no current.
 
 ## Characteristics
 
-The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, high R and C) and ff_hot (ff, 1.98 V, 85 C, low R and C). Unless a row says otherwise, a figure comes from RELEASE_RUN, in which every bench simulates mixer_core as extracted from its layout (wiring capacitance, no wire resistance) and the other cells from their schematics with estimated wire loads. Gain is the differential IF at the ADC load over the differential RF voltage at the port.
+The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, high R and C) and ff_hot (ff, 1.98 V, 85 C, low R and C). Unless a row says otherwise, a figure comes from the release run (`make release`, 2026-12-25, 06:11 to 06:52 UTC), in which every bench simulates mixer_core as extracted from its layout (wiring capacitance, no wire resistance) and the other cells from their schematics with estimated wire loads. Gain is the differential IF at the ADC load over the differential RF voltage at the port.
 
-TABLE
+| Figure | Limit | tt | ss_cold | ff_hot | Source |
+|---|---|---|---|---|---|
+| Conversion gain, high range (chain.gain_high_db) | at least 12 dB | 15.81 | 16.81 | 14.43 | extracted core |
+| Conversion gain, low range (chain.gain_low_db) | | 3.96 | 5.01 | 2.64 | extracted core |
+| Range step, high to low (chain.range_step_db) | 11.5 to 12.5 dB | 11.85 | 11.80 | 11.79 | extracted core |
+| Range step of the drawn core alone (core.range_step_db) | 11.5 to 12.5 dB | 11.94 | 11.95 | 11.85 | extracted core |
+| IF frequency (chain.if_freq_mhz) | 9.9 to 10.1 MHz | 10.00 | 10.00 | 10.00 | extracted core |
+| Power, LO running (chain.power_mw) | at most 16 mW at tt | 10.77 | 7.43 | 15.87 | extracted core |
+| Supply rejection, worst of 10 mismatch samples (supply.psrr_db) | at least 30 dB | 50.4 | | | extracted core |
+| S11 at 2.44 GHz (s11.s11_db) | at most -6 dB | -30.1 | -18.9 | -22.9 | extracted core |
+| IF -3 dB bandwidth, high range (ifbw.bw_high_mhz) | at least 30 MHz | 136.9 | 109.7 | 173.5 | extracted core |
+| IF lower -3 dB edge, high range (model.block_edge_low_high_mhz) | | 1.48 | 1.21 | 1.87 | extracted core |
+| Follower phase margin, each side (stability.pm_pos_deg, pm_neg_deg) | at least 50 deg | 75.5 | 84.4 | 68.4 | extracted core |
+| vcm buffer phase margin (stability.pm_vcm_deg) | at least 50 deg | 105.7 | 104.4 | 105.9 | extracted core |
+| Bias loops, worst phase margin (stability.pm_bias_deg) | at least 50 deg | 68.3 | 71.6 | 66.1 | extracted core |
+| Bias start-up after 1 and 100 us ramps (startup.settle_us) | at most 5 us | 1.09 | 2.06 | 0.56 | extracted core |
+| DSB noise figure, estimate (noise.nf_dsb_db, stretch) | at most 15 dB | 12.7 | 11.2 | 14.2 | extracted core |
+| IIP3, high range (model.iip3_dbm, stretch) | at least -15 dBm | -3.1 | -5.0 | -3.9 | model |
+| 1 dB compression, high range (model.p1db_dbm) | | -13.0 | -17.1 | -13.9 | model |
+| Low-range gain loss at -15 dBm against -40 dBm (compress.compression_low_db) | at most 1 dB | 0.52 | 1.11 | 0.79 | extracted core |
+| Model gain against the chain, high range (model.gain_error_db) | at most 1 dB | 0.29 | 0.11 | 0.35 | model and extracted core |
+| Model gain against the chain, low range (model.gain_error_low_db) | | 0.20 | 0.05 | 0.29 | model and extracted core |
+| Range control testbench, failed checks (logic.failures) | 0 | 0 of 1515 | | | RTL |
+| Range control reset test, unknown outputs (logic.unknown_outputs) | 0 | 0 | | | RTL |
+| Setup slack, slow and fast library corners, 5 % derate (flow.setup_slack_*_ns) | at least 0 ns | 4.38, 4.81 | | | routed range_ctrl |
+| Hold slack, slow and fast library corners, 5 % derate (flow.hold_slack_*_ns) | at least 0 ns | 0.148, 0.085 | | | routed range_ctrl |
+| Routing and antenna violations (flow.route_violations) | 0 | 0 | | | routed range_ctrl |
+
+The low-range compression row is the project's own. It misses by 0.11 dB at ss_cold, where the quad runs out of headroom at 1.62 V, and three recorded attempts did not close it (doc/failures/compression.md, compression_gm_reference.md and compression_quad_current.md), so it stands in signoff/pending as out of reach. At the crossing ss, 1.62 V, 85 C with high R and C the chain reads 16.34 dB of high-range gain, a range step of 11.88 dB and a 10.00 MHz IF (signoff/crossing.toml in the same run). The flow slacks are OpenSTA's on the routed range_ctrl at the sky130hd corners ss_100C_1v60 and ff_n40C_1v95, one corner loaded at a time, with a 50 MHz clock. The routed block holds 57 cells and 15 flip-flops.
+
+## Curves
+
+The curves were made by scripts/curves/run.sh, the script of `make curves`, on 2026-12-25 from 06:23 UTC (the curves run), at tt with the extracted core. The script runs each deck through `signoff sim` with scripts/curves/curves.toml and draws the PNGs with scripts/curves/plot.py.
 
 ## IF response
 
 ![Gain against IF frequency, both ranges](curves/if_response.png)
 
-The coupling capacitors set the lower -3 dB edge and the ladder node and the followers the upper one. The gain at 5 MHz is 0.29 dB below the gain at 10 MHz in both ranges, so a 5 MHz IF costs very little. The curve is an AC run of the IF path with the quad frozen at tt (`make curves`, scripts/curves/if_response.sp, 2026-12-25, extracted core). It gives 1.52 and 134.6 MHz in the high range and 1.52 and 141.1 MHz in the low range, referred to the 10 MHz gain.
+The coupling capacitors set the lower -3 dB edge and the ladder node and the followers the upper one. The gain at 5 MHz is 0.27 dB below the gain at 10 MHz in both ranges. The curve is an AC run of the IF path with the quad frozen at tt (the curves run, scripts/curves/if_response.sp, extracted core). It gives 1.48 and 136.9 MHz in the high range and 1.49 and 144.3 MHz in the low range, referred to the 10 MHz gain.
 
 | Edge | Range | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| lower -3 dB | high | EDGE | | |
+| lower -3 dB | high | 1.48 MHz | 1.21 MHz | 1.87 MHz |
+| upper -3 dB | high | 137.1 MHz | 109.8 MHz | 173.8 MHz |
+| lower -3 dB | low | 1.49 MHz | 1.21 MHz | 1.87 MHz |
+| upper -3 dB | low | 144.4 MHz | 117.2 MHz | 179.8 MHz |
+
+The edges in this table are the block figures of the model bench in the release run (model.block_edge_*), from the same frozen AC run at each corner.
 
 ## Gain against input power
 
 ![Gain against available input power, both ranges, transistors and model](curves/gain_vs_power.png)
 
-The solid curves are the whole chain on transistors with the taps held, one 100 ns window after a 500 ns pre-roll at each power (`make curves`, scripts/curves/power_sweep.sp, 2026-12-25, tt, extracted core). The 1 dB compression point is -14.2 dBm available in the high range and -12.5 dBm in the low range, read by linear interpolation between -15 and -10 dBm. The dashed curves are the model at tt (model bench, the gain_vs_power.csv of its tt run). The model holds the compression of the quad current, which is the same in both ranges, but not the headroom that the IF swing takes from the high range's ladder node, so it reads the high range 0.8 dB high and the low range 0.9 dB low at -10 dBm.
+The solid curves are the whole chain on transistors with the taps held, one 100 ns window after a 500 ns pre-roll at each power (the curves run, scripts/curves/power_sweep.sp, tt, extracted core). The 1 dB compression point is -14.2 dBm available in the high range and -12.5 dBm in the low range, read by linear interpolation between -15 and -10 dBm. The dashed curves are the model at tt, from the gain_vs_power.csv that the model bench wrote in the release run, drawn by `scripts/curves/plot.py --model`. The model holds the compression of the quad current, which is the same in both ranges, but not the headroom that the IF swing takes from the high range's ladder node, so it reads the high range 0.8 dB high and the low range 0.9 dB low at -10 dBm.
 
-The two-tone intercept on transistors (`make two-tone`, benches/two_tone.sp, tones at 2.440 and 2.441 GHz and -30 dBm available each, high range, tt, extracted core, 2026-12-25) is -2.3 dBm, with the third-order products 55.5 dB below the wanted ones. The model's two-tone run at the same corner gives MODEL_IIP3_TT dBm.
+The two-tone intercept on transistors (`make two-tone`, benches/two_tone.sp, tones at 2.440 and 2.441 GHz and -30 dBm available each, high range, tt, extracted core, 2026-12-25) is -2.3 dBm, with the third-order products 55.4 dB below the wanted ones. The model's two-tone run at the same corner (the same tones, -30 dBm each) gives -3.1 dBm in the release run, 0.8 dB lower.
 
 ## Input match
 
 ![S11 against frequency](curves/s11.png)
 
-S11 is -30.1 dB at 2.44 GHz and stays below -10 dB from 1.83 to 2.88 GHz at tt (`make curves`, scripts/curves/s11_sweep.sp, quad frozen, extracted core). The match is a series coil of 5.7 nH with a Q of 8, an 8 pF DC block and a shunt MIM trim against R_p of 200 ohm at each gate.
+S11 is -30.1 dB at 2.44 GHz and stays below -10 dB from 1.83 to 2.88 GHz at tt (the curves run, scripts/curves/s11_sweep.sp, quad frozen, extracted core). The match is a series coil of 5.7 nH with a Q of 8, an 8 pF DC block and a shunt MIM trim against R_p of 200 ohm at each gate.
 
 ## Supply rejection
 
 ![Supply rejection against ripple frequency](curves/supply_rejection.png)
 
-With 20 mV of ripple on vdd, the LO running and no RF, the rejection to the differential IF is 60.6, 56.4, 56.1, 54.5 and 54.2 dB at 1, 3, 10, 30 and 100 MHz at tt without mismatch (`make curves`, scripts/curves/ripple.sp, high range, extracted core). The ripple reaches each IF side almost whole (the model bench reads each side's gain within 0.8 dB of 0 dB), so the rejection rests on matching, and the row is held by the worst of 10 fixed-seed mismatch samples at 10 MHz. No mismatch sample was run at the other ripple frequencies.
+With 20 mV of ripple on vdd, the LO running and no RF, the rejection to the differential IF is 60.6, 56.5, 56.3, 54.7 and 54.3 dB at 1, 3, 10, 30 and 100 MHz at tt without mismatch (the curves run, scripts/curves/ripple.sp, high range, extracted core). The ripple reaches each IF side almost whole (the model bench reads each side's gain within 1 dB of 0 dB), so the rejection rests on matching, and the row is held by the worst of 10 fixed-seed mismatch samples at 10 MHz. No mismatch sample was run at the other ripple frequencies.
 
 ## Mismatch
 
-Over 10 fixed-seed mismatch samples at tt (RELEASE_RUN), the range step reads MISMATCH_STEP dB and the untrimmed differential IF offset is at most MISMATCH_OFFSET mV (chain.if_offset_mv, high range). The offset has no limit. Gain error and offset are untrimmed.
+Over 10 fixed-seed mismatch samples at tt (the release run), the range step reads 11.80 to 11.91 dB, the high-range gain 15.02 to 17.29 dB, and the untrimmed differential IF offset is at most 12.1 mV (chain.if_offset_mv, high range, sample 4). The worst supply rejection of the same samples is 50.4 dB. The offset has no limit. Gain error and offset are untrimmed.
 
 ## Power
 
@@ -104,11 +141,19 @@ Over 10 fixed-seed mismatch samples at tt (RELEASE_RUN), the range step reads MI
 | followers | 1.10 mW |
 | Total | 10.77 mW |
 
-The powers come from supply ammeters in circuits/top.spice, averaged over 100 ns with the LO running and a -40 dBm tone in the high range (`make power`, benches/power.sp, tt, extracted core, 2026-12-25). The bias row holds the follower bias currents, which the bias block draws from vdd.
+The powers come from supply ammeters in circuits/top.spice, averaged over 100 ns with the LO running and a -40 dBm tone in the high range (`make power`, benches/power.sp, tt, extracted core, 2026-12-25 06:12 UTC). The bias row holds the follower bias currents, which the bias block draws from vdd.
 
 ## Noise
 
-NOISE
+The DSB noise figure is an estimate, because ngspice has no periodic noise analysis and its devices are silent in transient. The noise bench freezes the quad in each phase and splits the noise at the quad. Devices ahead of it (the match's coil loss and R_p, the transconductor and the bleeders) are read at the signal and image frequencies, 2.44 and 2.42 GHz, against the source noise in the same sideband, so their flicker noise, which the switching moves to the LO's harmonics, is left out. Devices behind it (the quad switches, ladders, tap switches, followers and bias) are read at 10 MHz and referred to the input through the conversion gain of a short switching run. The estimate leaves out the noise at the LO's harmonic sidebands and the noise that the quad switches make while both conduct.
+
+| Corner | Estimate | Ahead of the quad, per sideband at the gate | Behind the quad, at the gate | Largest parts |
+|---|---|---|---|---|
+| tt | 12.7 dB | 2.53 nV/rtHz | 3.81 nV/rtHz | followers and bias 63 %, transconductor 20 % |
+| ss_cold | 11.2 dB | 2.36 nV/rtHz | 3.10 nV/rtHz | followers and bias 57 %, transconductor 26 % |
+| ff_hot | 14.2 dB | 2.58 nV/rtHz | 4.56 nV/rtHz | followers and bias 68 %, transconductor 15 % |
+
+The figures are from the noise bench in the release run. The followers' input pairs dominate. Before they were enlarged, the same estimate read 15.2 to 18.1 dB (doc/design_review.rst, R4.2).
 
 ## Model
 
@@ -116,4 +161,33 @@ model/mixer.sv is a real-number SystemVerilog model of the chain, evaluated ever
 
 The model bench (benches/model/run.py, `make model` at tt) derives the parameters at each corner from block simulations on the extracted core, runs the model, and compares it with one chain transient at the same corner. Each model figure is printed beside the block figure that it came from.
 
-PARAMS
+| Parameter | Meaning | tt | ss_cold | ff_hot | Block simulation |
+|---|---|---|---|---|---|
+| SupplyNominal | corner supply | 1.8 V | 1.62 V | 1.98 V | |
+| MatchGain | port to gate at 2.44 GHz | 1.748 | 1.940 | 1.546 | AC, match with the frozen quad |
+| Gm | transconductance into the quad at 2.44 GHz | 8.91 mS | 7.88 mS | 10.16 mS | AC, gate drive and 1 A injection at n0 |
+| Gm3 | cubic term | -0.0374 A/V³ | -0.0420 A/V³ | -0.0652 A/V³ | large-signal run at 2.44 GHz |
+| ClipCurrent | fall of a side's current at which it clips | 0.63 mA | 0.35 mA | 0.56 mA | large-signal run, its 1 dB point |
+| RtHigh, RtLow | quad current to differential IF at 10 MHz | 644 / 163 ohm | 722 / 182 ohm | 549 / 140 ohm | AC, gate drive in each range |
+| HighPassMhz | coupling high-pass | 1.52 MHz | 1.24 MHz | 1.94 MHz | AC sweep, lower -3 dB edge |
+| PoleHighMhz, PoleLowMhz | IF pole of each range | 133.6 / 140.8 MHz | 107.5 / 114.8 MHz | 167.4 / 173.2 MHz | AC sweep, upper -3 dB edge |
+| SupplyPRe, SupplyPIm | vdd to if_p at 10 MHz | 0.976, -0.061 | 0.891, -0.113 | 1.059, 0.005 | AC on vdd |
+| SupplyNRe, SupplyNIm | vdd to if_n at 10 MHz | 0.976, -0.061 | 0.891, -0.113 | 1.059, 0.005 | AC on vdd |
+
+The poles are placed so that the model's -3 dB edges, referred to its 10 MHz gain, fall on the block's. Every parameter of the table comes from the model bench in the release run. The model's checks in the same run are:
+
+| Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| Gain, high range: model, chain transient (dB) | 16.11, 15.81 | 16.92, 16.81 | 14.79, 14.44 |
+| Gain, low range: model, chain transient (dB) | 4.17, 3.97 | 4.97, 5.02 | 2.94, 2.65 |
+| Product of the block parameters against the chain, high range (dB) | 0.30 | 0.12 | 0.36 |
+| IIP3: model two-tone run, from Gm and Gm3 (dBm) | -3.13, -2.85 | -4.99, -4.79 | -3.86, -3.62 |
+| 1 dB compression, high range: model, large-signal run (dBm) | -13.00, -13.01 | -17.08, -17.09 | -13.93, -13.94 |
+| Supply rejection: model, AC (dB) | 82.9, 82.9 | 81.8, 81.8 | 84.5, 84.5 |
+| Supply gain of each side: model, AC (dB) | -0.20, -0.20 | -0.93, -0.93 | 0.50, 0.50 |
+| Lower -3 dB edge, high and low range: model (MHz) | 1.485, 1.486 | 1.211, 1.212 | 1.868, 1.868 |
+| Upper -3 dB edge, high and low range: model (MHz) | 137.0, 144.3 | 109.7, 117.1 | 173.6, 179.6 |
+
+The model's edges are searched on the model with the quad held, and agree with the block's within 0.1 %. The supply rejection of the model is that of the nominal circuit, which has no mismatch, so it says only that each side's path is carried. The rejection that you can count on is the mismatch row in the table above.
+
+The model has no headroom limit. At -10 dBm it reads the high range 0.8 dB above the transistors and the low range 0.9 dB below them (gain against input power above), and it does not hold the extra compression that the IF swing causes at the high range's ladder node.
