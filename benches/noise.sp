@@ -14,10 +14,10 @@ DSB noise figure estimate, quad frozen in each phase
 *   F = 1 + sum(N_pre/N_source x w)/sum(w) + N_post / (G^2 x 4kT0 x 100 x sum(w))
 * with w = (gate/EMF)^2 in each sideband (benches/lib/noise.inc). Sidebands at the LO harmonics
 * and the noise that the quad switches make while both conduct are left out.
-* G is read from a short transient of a switching copy with the LO buffer, from the gate to n0,
-* times the frozen n0 to IF gain at 10 MHz. The frozen product 2/pi x gain(10 MHz) x the share of
-* RF current that reaches the switches is not used, because with the extracted core it read 1.1 to
-* 1.4 dB below the chain bench's conversion gain at tt, ss_cold and ff_hot.
+* G is 2/pi times the frozen RF current into n0 per volt at the gates, times n0's impedance at the IF
+* and the frozen n0 to IF gain at 10 MHz. n0's impedance comes from a copy with 1 A of differential
+* AC injected there. Referred to the measured gate voltage, this product read 0.1 to 0.4 dB above
+* the chain transient at tt, ss_cold and ff_hot (the model bench's product_error_db).
 
 vsupply vdd 0 {vdd}
 
@@ -48,23 +48,16 @@ cadc_an if_an 0 1p
 cadc_bp if_bp 0 1p
 cadc_bn if_bn 0 1p
 
-* switching copy: 0 dBm LO and -40 dBm RF available, 50 ohm a side
-vlo_p lo_src_p 0 dc 0 sin(0 0.447 2.43e9)
-vlo_n lo_src_n 0 dc 0 sin(0 -0.447 2.43e9)
-rlo_p lo_src_p lo_p 50
-rlo_n lo_src_n lo_n 50
-vrf_sp src_sp 0 dc 0 sin(0 4.47m 2.44e9)
-vrf_sn src_sn 0 dc 0 sin(0 -4.47m 2.44e9)
-rrf_sp src_sp rf_sp 50
-rrf_sn src_sn rf_sn 50
-rtap_sh vdd tap_sh 100
-rtap_sl tap_sl 0 100
-xswitch rf_sp rf_sn lo_p lo_n tap_sh tap_sl if_sp if_sn vdd 0 mixer_top
-cadc_sp if_sp 0 1p
-cadc_sn if_sn 0 1p
-
-* integrate the switching run by Gear's method, as the chain does
-.options method=gear
+* copy with 1 A of differential AC into n0, gates held through R_p
+rlo_cp vdd lo_cp 55
+rlo_cn lo_cn 0 55
+rtap_ch vdd tap_ch 100
+rtap_cl tap_cl 0 100
+xrp_cp vb_rf_c g_cp 0 sky130_fd_pr__res_high_po w=5 l=1.8
+xrp_cn vb_rf_c g_cn 0 sky130_fd_pr__res_high_po w=5 l=1.8
+xinject g_cp g_cn lo_cp lo_cn tap_ch tap_cl if_cp if_cn vb_rf_c vdd 0 mixer_ifpath inject=1
+cadc_cp if_cp 0 1p
+cadc_cn if_cn 0 1p
 
 .control
 set num_threads=1
@@ -235,14 +228,22 @@ foreach band image signal if
     let gate = mag(v({$copy}.g_p) - v({$copy}.g_n))
     let out = mag(v({$copy}.xpath.n0_p) - v({$copy}.xpath.n0_n))
     let ifpath = mag(v(if_{$letter}p) - v(if_{$letter}n))/out
+    let port = mag(v(rf_{$letter}p) - v(rf_{$letter}n))
+    let impedance = mag(v(xinject.n0_p) - v(xinject.n0_n))/2
     set run = $curplot
     setplot $results
     strcmp band_order $band if
     if $band_order eq 0
       let noise_ifpath[$phase] = {$run}.ifpath
+      let n0_impedance_if = {$run}.impedance
     else
       let noise_gate_{$band}[$phase] = {$run}.gate
       let noise_out_{$band}[$phase] = {$run}.out
+    end
+    strcmp band_order $band signal
+    if $band_order eq 0
+      let n0_impedance_rf = {$run}.impedance
+      let port_signal = {$run}.port
     end
     setplot $run
     set phase = 1
@@ -250,28 +251,10 @@ foreach band image signal if
   setplot $results
 end
 
-* read the conversion of the switching copy over the last 100 ns, whole periods of every tone
-set measure = 1
-save v(xswitch.xif.g_p) v(xswitch.xif.g_n) v(rf_sp) v(rf_sn) v(xswitch.xif.xpath.n0_p) v(xswitch.xif.xpath.n0_n)
-tran 5p 150n 50n 5p
-linearize v(xswitch.xif.g_p) v(xswitch.xif.g_n) v(rf_sp) v(rf_sn) v(xswitch.xif.xpath.n0_p) v(xswitch.xif.xpath.n0_n)
-let dft_time = time
-let dft_freq = 2.44e9
-let dft_in = v(xswitch.xif.g_p) - v(xswitch.xif.g_n)
-.include benches/lib/measure.inc
-let gate_amplitude = dft_amp
-let dft_in = v(rf_sp) - v(rf_sn)
-.include benches/lib/measure.inc
-let port_amplitude = dft_amp
-let dft_freq = 10e6
-let dft_in = v(xswitch.xif.xpath.n0_p) - v(xswitch.xif.xpath.n0_n)
-.include benches/lib/measure.inc
-let n0_amplitude = dft_amp
-set run = $curplot
-setplot $results
-let noise_switch_gate = {$run}.gate_amplitude
-let noise_switch_port = {$run}.port_amplitude
-let noise_switch_n0 = {$run}.n0_amplitude
+* convert the frozen RF current into n0 to the IF with the fundamental of the quad's square wave
+let noise_switch_gate = mean(noise_gate_signal)
+let noise_switch_port = port_signal
+let noise_switch_n0 = 2/pi*mean(noise_out_signal)*n0_impedance_if/n0_impedance_rf
 
 * combine the parts when every core finger was found
 * The transconductor cell has 2 x 6 fingers and 2 x 4 bleeder fingers. The sorting loop stops at x199,

@@ -335,7 +335,9 @@ run.
      - moderate
      - The estimate is split at the quad. Devices ahead of it are read at 2.42 and 2.44 GHz and
        compared with the source in the same sideband, and devices behind it at 10 MHz, referred
-       to the input through the conversion gain of a short switching run.
+       to the input through 2/pi times the frozen RF current into n0 per volt at the gates. The
+       release run took that gain from a short switching run, which cost about 4 minutes a
+       corner in CI, and the frozen product now stands in for it (0.1 to 0.4 dB above the chain).
      - noise bench at every corner. tests/noise.sh feeds the combination known numbers and four
        bad inputs.
      - covered
@@ -347,8 +349,9 @@ run.
        from 0.33 to 0.55 pF to keep the phase margin, and the vcm replicas in the bias block resized
        to the new input device.
      - noise, stability, chain, ifbw and startup at every corner.
-     - covered. The estimate reads 12.7, 11.2 and 14.2 dB at tt, ss_cold and ff_hot, and every
-       other row holds.
+     - covered. The estimate reads 12.7, 11.2 and 14.2 dB at tt, ss_cold and ff_hot in the release
+       run (switching gain) and 12.5, 11.2 and 14.0 dB with the frozen gain (``signoff sim``), and
+       every other row holds.
    * - R4.3
      - The model read 0.57 to 0.95 dB below the chain, because its transconductance was taken per
        volt of the bench's drive source, and its compression came from a DC sweep that the bias

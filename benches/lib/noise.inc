@@ -6,7 +6,7 @@
 *   noise_gate_image, noise_gate_signal  EMF to the differential gate (V/V)
 *   noise_post                           post-quad device noise at the IF output at 10 MHz (V^2/Hz)
 *   noise_ifpath                         ladder output n0 to the IF output at 10 MHz (V/V)
-* These hold one value from the switching run: gate and port amplitude at f_RF, n0 amplitude at f_IF
+* These hold one value for the converted signal: gate and port amplitude at f_RF, n0 amplitude at f_IF
 *   noise_switch_gate, noise_switch_port, noise_switch_n0 (V)
 * -> noise_match_db, noise_conversion_db, noise_source_nv, noise_pre_nv, noise_post_nv, noise_pre_pct, noise_nf_db
 

@@ -1,4 +1,4 @@
-Chain transient for the model, taps held by the bench
+Chain transient with the taps held by the bench, both ranges
 .include circuits/top.spice
 
 * tones and timing
@@ -70,6 +70,8 @@ let rf_low = dft_amp
 let gain_high = 20*log10(if_high/rf_high)
 let gain_low = 20*log10(if_low/rf_low)
 echo "chain_gain_high_db = $&gain_high"
+let step_db = gain_high - gain_low
 echo "chain_gain_low_db = $&gain_low"
+echo "range_step_db = $&step_db"
 .endc
 .end

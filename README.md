@@ -59,6 +59,8 @@ The high-range gain is set by a gm reference loop (circuits/gm_ref.spice), which
 
 The mismatch rows (psrr and range_step_mismatch) run 10 fixed-seed samples at tt with the kit's mismatch switch (MC_MM_SWITCH = 1) on. In these models that draws mismatch for every nfet_01v8 and pfet_01v8, for the body and the contact heads of every res_high_po unit (its Pelgrom term and end term), and for the MIM capacitors; the matching coil is an ideal inductor with its loss and has no draw. Over the 10 samples the range step reads 11.80 to 11.91 dB and the high-range gain 15.02 to 17.29 dB. The differential IF carries an untrimmed DC offset; its worst over the same 10 samples is 12.1 mV (chain.if_offset_mv, sample 4, high range). It has no limit.
 
+The release run measured range_step_mismatch on the chain bench, with the range control. It is now measured on the step bench (benches/model/chain.sp, taps held by the bench, 1.22 us against 1.64 us), to keep CI inside 30 minutes; the range control still drives the chain bench at every corner. Samples 1 and 2 read 11.879 and 11.821 dB on the step bench (`signoff sim signoff/mixer.toml step --corner tt --samples 2`), against 11.878 and 11.821 dB on the chain bench in the release run.
+
 ## Running it
 
 You need the tools of this machine kind: ngspice 45 with XSPICE and its Icarus co-simulation (ivlng), Icarus Verilog 13, Magic 8.3 and Netgen 1.5 (layout, extraction and LVS), OpenROAD-flow-scripts with Yosys and OpenROAD in `$FLOW_HOME` (the range control's flow), Python 3 with NumPy (the model bench), KLayout's Python module for the layout picture, GNU make, the SKY130 PDK under `$PDK_ROOT`, and `signoff`, the project's sign-off tool. `signoff` runs every bench at every corner and judges each figure against signoff/mixer.limits.toml, and checks the drawn core (DRC, LVS, extraction and its own bench) against signoff/core.limits.toml. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.

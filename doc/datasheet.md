@@ -74,7 +74,7 @@ The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, high R and C) and 
 | vcm buffer phase margin (stability.pm_vcm_deg) | at least 50 deg | 105.7 | 104.4 | 105.9 | extracted core |
 | Bias loops, worst phase margin (stability.pm_bias_deg) | at least 50 deg | 68.3 | 71.6 | 66.1 | extracted core |
 | Bias start-up after 1 and 100 us ramps (startup.settle_us) | at most 5 us | 1.09 | 2.06 | 0.56 | extracted core |
-| DSB noise figure, estimate (noise.nf_dsb_db, stretch) | at most 15 dB | 12.7 | 11.2 | 14.2 | extracted core |
+| DSB noise figure, estimate (noise.nf_dsb_db, stretch, see Noise) | at most 15 dB | 12.5 | 11.2 | 14.0 | extracted core |
 | IIP3, high range (model.iip3_dbm, stretch) | at least -15 dBm | -3.1 | -5.0 | -3.9 | model |
 | 1 dB compression, high range (model.p1db_dbm) | | -13.0 | -17.1 | -13.9 | model |
 | Low-range gain loss at -15 dBm against -40 dBm (compress.compression_low_db) | at most 1 dB | 0.52 | 1.11 | 0.79 | extracted core |
@@ -145,15 +145,15 @@ The powers come from supply ammeters in circuits/top.spice, averaged over 100 ns
 
 ## Noise
 
-The DSB noise figure is an estimate, because ngspice has no periodic noise analysis and its devices are silent in transient. The noise bench freezes the quad in each phase and splits the noise at the quad. Devices ahead of it (the match's coil loss and R_p, the transconductor and the bleeders) are read at the signal and image frequencies, 2.44 and 2.42 GHz, against the source noise in the same sideband, so their flicker noise, which the switching moves to the LO's harmonics, is left out. Devices behind it (the quad switches, ladders, tap switches, followers and bias) are read at 10 MHz and referred to the input through the conversion gain of a short switching run. The estimate leaves out the noise at the LO's harmonic sidebands and the noise that the quad switches make while both conduct.
+The DSB noise figure is an estimate, because ngspice has no periodic noise analysis and its devices are silent in transient. The noise bench freezes the quad in each phase and splits the noise at the quad. Devices ahead of it (the match's coil loss and R_p, the transconductor and the bleeders) are read at the signal and image frequencies, 2.44 and 2.42 GHz, against the source noise in the same sideband, so their flicker noise, which the switching moves to the LO's harmonics, is left out. Devices behind it (the quad switches, ladders, tap switches, followers and bias) are read at 10 MHz and referred to the input through the conversion gain, taken as 2/pi times the frozen quad's RF current into the ladder per volt at the gates. That product reads 0.1 to 0.4 dB above the chain transient (model bench, product_error_db), so the estimate may be slightly low. It also leaves out the noise at the LO's harmonic sidebands and the noise that the quad switches make while both conduct.
 
 | Corner | Estimate | Ahead of the quad, per sideband at the gate | Behind the quad, at the gate | Largest parts |
 |---|---|---|---|---|
-| tt | 12.7 dB | 2.53 nV/rtHz | 3.81 nV/rtHz | followers and bias 63 %, transconductor 20 % |
-| ss_cold | 11.2 dB | 2.36 nV/rtHz | 3.10 nV/rtHz | followers and bias 57 %, transconductor 26 % |
-| ff_hot | 14.2 dB | 2.58 nV/rtHz | 4.56 nV/rtHz | followers and bias 68 %, transconductor 15 % |
+| tt | 12.5 dB | 2.53 nV/rtHz | 3.73 nV/rtHz | followers and bias 62 %, transconductor 21 % |
+| ss_cold | 11.2 dB | 2.36 nV/rtHz | 3.11 nV/rtHz | followers and bias 57 %, transconductor 26 % |
+| ff_hot | 14.0 dB | 2.58 nV/rtHz | 4.41 nV/rtHz | followers and bias 67 %, transconductor 16 % |
 
-The figures are from the noise bench in the release run. The followers' input pairs dominate. Before they were enlarged, the same estimate read 15.2 to 18.1 dB (doc/design_review.rst, R4.2).
+The figures are from `signoff sim signoff/mixer.toml noise` at each corner on 2026-12-25 (extracted core), with the bench as committed. The release run took the conversion gain from a short switching transient instead, which costs about 4 minutes a corner, and read 12.7, 11.2 and 14.2 dB. The followers' input pairs dominate. Before they were enlarged, the estimate read 15.2 to 18.1 dB (doc/design_review.rst, R4.2).
 
 ## Model
 

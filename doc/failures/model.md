@@ -12,4 +12,4 @@ The cubic term and the clip came from a DC sweep of the gate voltage. At DC the 
 
 Every transfer in benches/model/blocks.sp is now referred to the measured gate voltage. The cubic term comes from benches/model/large_signal.sp, 12 levels of a 2.44 GHz gate tone, each 15 periods long from the operating point, so the bias loops hold their rest point as they do under a tone. Each side of the model clips at a current fitted so that the model's 1 dB point falls on that run's. It is 1.0 to 1.8 times the quad's rest current, because the falling side of a square-law pair runs out later than a cubic says.
 
-After the fix the model reads 0.29 dB above the chain at tt, 0.11 dB at ss_cold and 0.35 dB at ff_hot (model runs with the same block decks, compared with the chain transients above).
+After the fix the model reads 0.29 dB above the chain at tt, 0.11 dB at ss_cold and 0.35 dB at ff_hot (release run of 2026-12-25, with the followers of doc/design_review.rst R4.2).
