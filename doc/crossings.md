@@ -159,3 +159,7 @@ The chain at ss_hot_high stopped with a time step too small at 1.511 us under th
 | chain.gain_high_db | 14.93 | 14.24 | 17.25 | 17.14 |
 | chain.gain_low_db | 3.096 | 2.414 | 5.443 | 5.218 |
 | chain.range_step_db | 11.84 | 11.82 | 11.81 | 11.92 |
+
+## After the follower change of the third release
+
+The follower's input pair and Miller capacitor and the bias block's vcm replicas changed after the runs above (doc/design_review.rst, R4.2), so the stability, startup and ifbw benches were run again at the four crossings (`CROSSINGS_BENCHES="stability startup ifbw" bash scripts/crossings.sh`, 2026-12-25, schematic). Every row holds. The followers' phase margin reads 67.5 to 77.0 deg, the bias loops' worst 55.3 deg (ff, 1.98 V, 85 C, high R and C), start-up settles within 1.47 us, and the IF bandwidth is at least 98 MHz. The chain and compress benches were not run again at the crossings.
