@@ -25,7 +25,7 @@ model: layout
 
 # one transistor two-tone run at the typical corner, outside CI
 two-tone: layout
-	$(SIGNOFF) sim benches/two_tone.toml two_tone --corner tt --out build/two_tone
+	$(SIGNOFF) sim benches/datasheet.toml two_tone --corner tt --out build/two_tone
 
 # supply power of each block at the typical corner, outside CI
 power: layout

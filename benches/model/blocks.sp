@@ -77,14 +77,9 @@ option numdgt=9
 op
 let supply_v = v(vdd)
 let n0_rest = v(xa.n0_p)
-let n0_rest_n = v(xa.n0_n)
 echo "block_supply_v = $&supply_v"
 echo "block_n0_rest_v = $&n0_rest"
-let cs_rest = v(xa.xcore.cs_p)
-let out_rest = v(xa.xcore.out_p)
-echo "block_n0_rest_n_v = $&n0_rest_n"
-echo "block_cs_rest_v = $&cs_rest"
-echo "block_out_rest_v = $&out_rest"
+
 
 * spot frequencies
 foreach frequency 1e5 1e7 2.43e9 2.44e9 2.45e9
@@ -95,10 +90,6 @@ foreach frequency 1e5 1e7 2.43e9 2.44e9 2.45e9
   let gate_n0_im = imag(v(xa.n0_p) - v(xa.n0_n))
   let inject_n0_re = real(v(xc.n0_p) - v(xc.n0_n))
   let inject_n0_im = imag(v(xc.n0_p) - v(xc.n0_n))
-  let gate_out_re = real(v(xa.xcore.out_p) - v(xa.xcore.out_n))
-  let gate_out_im = imag(v(xa.xcore.out_p) - v(xa.xcore.out_n))
-  let inject_out_re = real(v(xc.xcore.out_p) - v(xc.xcore.out_n))
-  let inject_out_im = imag(v(xc.xcore.out_p) - v(xc.xcore.out_n))
   let match_gain = mag(v(xe.g_p) - v(xe.g_n)) / mag(v(rf_p) - v(rf_n))
   let high_gain = mag(v(if_ap) - v(if_an)) / mag(v(g_ap) - v(g_an))
   let low_gain = mag(v(if_bp) - v(if_bn)) / mag(v(g_bp) - v(g_bn))
@@ -106,7 +97,7 @@ foreach frequency 1e5 1e7 2.43e9 2.44e9 2.45e9
   let supply_p_im = imag(v(if_dp))
   let supply_n_re = real(v(if_dn))
   let supply_n_im = imag(v(if_dn))
-  wrdata spot_$frequency gate_re gate_im gate_n0_re gate_n0_im gate_out_re gate_out_im inject_n0_re inject_n0_im inject_out_re inject_out_im match_gain high_gain low_gain supply_p_re supply_p_im supply_n_re supply_n_im
+  wrdata spot_$frequency gate_re gate_im gate_n0_re gate_n0_im inject_n0_re inject_n0_im match_gain high_gain low_gain supply_p_re supply_p_im supply_n_re supply_n_im
 end
 
 * IF response of each range

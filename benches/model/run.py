@@ -105,8 +105,7 @@ def edges(frequency, response):
     found = []
     for span in (range(centre, 0, -1), range(centre, len(frequency) - 1)):
         for index in span:
-            step = -1 if span.step == -1 else 1
-            other = index + step
+            other = index + span.step
             if below[index] >= 0.0 > below[other]:
                 share = below[index] / (below[index] - below[other])
                 found.append(10.0 ** (math.log10(frequency[index]) + share * (math.log10(frequency[other]) - math.log10(frequency[index]))))
@@ -124,10 +123,9 @@ def block_parameters():
 
     spots = {}
     for frequency in ("1e5", "1e7", "2.43e9", "2.44e9", "2.45e9"):
-        row = table(f"spot_{frequency}", 17)[0][1:]
+        row = table(f"spot_{frequency}", 13)[0][1:]
         spots[float(frequency)] = dict(zip(
-            ("gate_re", "gate_im", "n0_re", "n0_im", "out_re", "out_im", "inject_re", "inject_im",
-             "inject_out_re", "inject_out_im", "match", "high", "low",
+            ("gate_re", "gate_im", "n0_re", "n0_im", "inject_re", "inject_im", "match", "high", "low",
              "supply_p_re", "supply_p_im", "supply_n_re", "supply_n_im"), row))
 
     # transconductance into n0: the current that n0's impedance needs for its voltage, per volt at the gates
@@ -167,7 +165,6 @@ def block_parameters():
         "MatchGain": spots[2.44e9]["match"],
         "Gm": gm_rf,
         "Gm3": g3,
-        "QuadCurrent": quad_current,
         "RtHigh": spot["high"] / gm_if,
         "RtLow": spot["low"] / gm_if,
         "SupplyPRe": spot["supply_p_re"],
@@ -255,7 +252,7 @@ def model_edge(program, high, lower):
     return math.sqrt(low * high_end)
 
 
-def compression_point(gain_at, start_dbm=-40.0):
+def compression_point(gain_at, start_dbm):
     """Available power at which a gain curve has fallen 1 dB, by bisection, 20 steps."""
     small = gain_at(start_dbm)
     low, high = start_dbm, -5.0
@@ -352,8 +349,7 @@ def main():
 
     # per-side clip from the large-signal run's 1 dB point
     gate_1db, _ = block_compression(block, parameters)
-    parameters["ClipCurrent"] = clip_current(gate_1db, parameters["Gm"], parameters["Gm3"], parameters["QuadCurrent"])
-    del parameters["QuadCurrent"]
+    parameters["ClipCurrent"] = clip_current(gate_1db, parameters["Gm"], parameters["Gm3"], block["quad_current"])
 
     # IF poles: the coupling high-pass from the high range, one low-pass pole per range
     high_pass, pole_high = fit_poles([edge / 1e6 for edge in block["edges_high"]])
@@ -385,7 +381,7 @@ def main():
     iip3_block = dbm(math.sqrt(4.0 / 3.0 * abs(parameters["Gm"] / parameters["Gm3"])) / parameters["MatchGain"])
 
     # 1 dB compression of the model and of the large-signal run
-    p1db = compression_point(lambda level: tone_gain(program, level, True))
+    p1db = compression_point(lambda level: tone_gain(program, level, True), -40.0)
     _, p1db_block = block_compression(block, parameters)
 
     # gain against available power for the datasheet's curve

@@ -47,7 +47,7 @@ Verdicts of that run: SIGNOFF PASS for core and crossing, and SIGNOFF OPEN for m
 | Hold slack at the slow and fast corners, 5 % derate (flow.hold_slack_slow_ns, _fast_ns) | at least 0 ns | 0.148, 0.085 | | | routed range_ctrl | met |
 | Routing and antenna violations (flow.route_violations) | 0 | 0 | | | routed range_ctrl | met |
 
-The model bench prints each part of the model beside the block figure that it came from (doc/datasheet.md, Model). The product of the block parameters reads 0.30, 0.12 and 0.36 dB above the chain transient at tt, ss_cold and ff_hot. On transistors, one two-tone run at tt (`make two-tone`, 2026-12-25) gives an IIP3 of -2.3 dBm against the model's -3.1 dBm. The logic and flow rows have no corners, because the testbench and reset test are RTL simulations and the flow runs its own sky130hd library corners (ss_100C_1v60 and ff_n40C_1v95).
+The model bench prints each part of the model beside the block figure that it came from (doc/datasheet.md, Model). The product of the block parameters reads 0.30, 0.12 and 0.36 dB above the chain transient at tt, ss_cold and ff_hot. On transistors, one two-tone run at tt (`signoff sim benches/datasheet.toml two_tone --corner tt`, the command of `make two-tone`, 2026-12-25, extracted core) gives an IIP3 of -2.3 dBm against the model's -3.1 dBm. The logic and flow rows have no corners, because the testbench and reset test are RTL simulations and the flow runs its own sky130hd library corners (ss_100C_1v60 and ff_n40C_1v95).
 
 The drawn core measures 7502 um² and carries 431 fF of extracted wiring capacitance; it passes DRC and LVS against circuits/core.spice in the same run, and the planted layout fault (tests/faults/layout_wrong_unit.patch, one ladder unit wired to the wrong node) fails LVS. The planted circuit faults no_startup (bias start-up devices removed) and no_miller_cap (follower compensation capacitor left out, which moves the model's upper IF pole from 134 to 595 MHz and the followers' phase margin from 75.5 to -17 deg at tt, in a model bench block run and a stability run of a patched copy) fail the startup and stability rows, and the planted logic fault logic_break_before_make fails the logic testbench (568 failed checks). Power at ss_cold and ff_hot is 7.4 and 15.9 mW, and the limit applies at tt only.
 

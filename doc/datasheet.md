@@ -113,7 +113,7 @@ The edges in this table are the block figures of the model bench in the release 
 
 The solid curves are the whole chain on transistors with the taps held, one 100 ns window after a 500 ns pre-roll at each power (the curves run, scripts/curves/power_sweep.sp, tt, extracted core). The 1 dB compression point is -14.2 dBm available in the high range and -12.5 dBm in the low range, read by linear interpolation between -15 and -10 dBm. The dashed curves are the model at tt, from the gain_vs_power.csv that the model bench wrote in the release run, drawn by `scripts/curves/plot.py --model`. The model holds the compression of the quad current, which is the same in both ranges, but not the headroom that the IF swing takes from the high range's ladder node, so it reads the high range 0.8 dB high and the low range 0.9 dB low at -10 dBm.
 
-The two-tone intercept on transistors (`make two-tone`, benches/two_tone.sp, tones at 2.440 and 2.441 GHz and -30 dBm available each, high range, tt, extracted core, 2026-12-25) is -2.3 dBm, with the third-order products 55.4 dB below the wanted ones. The model's two-tone run at the same corner (the same tones, -30 dBm each) gives -3.1 dBm in the release run, 0.8 dB lower.
+The two-tone intercept on transistors (`signoff sim benches/datasheet.toml two_tone --corner tt`, the command of `make two-tone`, benches/two_tone.sp, tones at 2.440 and 2.441 GHz and -30 dBm available each, high range, tt, extracted core, 2026-12-25) is -2.3 dBm, with the third-order products 55.4 dB below the wanted ones. The model's two-tone run at the same corner (the same tones, -30 dBm each) gives -3.1 dBm in the release run, 0.8 dB lower.
 
 ## Input match
 
@@ -141,7 +141,7 @@ Over 10 fixed-seed mismatch samples at tt (the release run), the range step read
 | followers | 1.10 mW |
 | Total | 10.77 mW |
 
-The powers come from supply ammeters in circuits/top.spice, averaged over 100 ns with the LO running and a -40 dBm tone in the high range (`make power`, benches/power.sp, tt, extracted core, 2026-12-25 06:12 UTC). The bias row holds the follower bias currents, which the bias block draws from vdd.
+The powers come from supply ammeters in circuits/top.spice, averaged over 100 ns with the LO running and a -40 dBm tone in the high range (`signoff sim benches/datasheet.toml power --corner tt`, the command of `make power`, benches/power.sp, tt, extracted core, 2026-12-25 06:12 UTC). The bias row holds the follower bias currents, which the bias block draws from vdd.
 
 ## Noise
 
