@@ -51,7 +51,7 @@ The model bench prints each part of the model beside the block figure that it ca
 
 The drawn core measures 7502 um² and carries 431 fF of extracted wiring capacitance; it passes DRC and LVS against circuits/core.spice in the same run, and the planted layout fault (tests/faults/layout_wrong_unit.patch, one ladder unit wired to the wrong node) fails LVS. The planted circuit faults no_startup (bias start-up devices removed) and no_miller_cap (follower compensation capacitor left out, which moves the model's upper IF pole from 134 to 595 MHz and the followers' phase margin from 75.5 to -17 deg at tt, in a model bench block run and a stability run of a patched copy) fail the startup and stability rows, and the planted logic fault logic_break_before_make fails the logic testbench (568 failed checks). Power at ss_cold and ff_hot is 7.4 and 15.9 mW, and the limit applies at tt only.
 
-In CI (`.ci/run` on a clean clone of commit fd50f7c, 8 cores, nothing else running, 2026-12-25) `make test` took 1384 s of wall time, the three sign-off runs 1383 s, with core and crossing SIGNOFF PASS and mixer SIGNOFF OPEN (only low_range_compression failing, out of reach). Its figures equal the release run's except for the two benches changed after it: the range step over the 10 mismatch samples on the step bench reads 11.81 to 11.91 dB, and the noise estimate with the frozen conversion gain 12.5, 11.2 and 14.0 dB. An earlier CI run of this work, before those two changes, took 2080 s.
+In CI (`bash .ci/run` on a clean clone of commit 86286e9, 8 cores, nothing else running, 2026-12-25) `make test` took 1434 s of wall time (1384 s on fd50f7c, which differs only in the model bench's unused diagnostics), with core and crossing SIGNOFF PASS and mixer SIGNOFF OPEN (only low_range_compression failing, out of reach). Its figures equal the release run's except for the two benches changed after it: the range step over the 10 mismatch samples on the step bench reads 11.81 to 11.91 dB, and the noise estimate with the frozen conversion gain 12.5, 11.2 and 14.0 dB. An earlier CI run of this work, before those two changes, took 2080 s.
 
 At the crossing ss, 1.62 V, 85 C, high R and C, signoff/crossing.toml holds the project's own rows for the chain with the extracted core: IF frequency 10.00 MHz, high-range gain 16.34 dB and range step 11.88 dB, all met (`signoff run signoff/crossing.toml --release` in the same run).
 

@@ -13,7 +13,7 @@ sel_high, sel_low, clk, rst_n --> range_ctrl --------------+--> settling
                                               bias --> vb_rf, vb_bleed, ib_p, ib_n, vcm
 ```
 
-The transconductor, quad, ladders and tap switches form mixer_core, which is drawn (7502 um², common-centroid) and signed off from its extracted layout. The matching coil is off-chip and is modelled as an inductor with its series loss (Q of 8).
+The transconductor, quad, ladders and tap switches form mixer_core, which is drawn common-centroid and signed off from its extracted layout (7502 um² and 431 fF of wiring capacitance in the release run's extraction). The matching coil is off-chip and is modelled as an inductor with its series loss (Q of 8).
 
 ## Pins
 
