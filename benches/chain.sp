@@ -11,6 +11,9 @@ Whole chain conversion, high and low range
 * supply
 vsupply vdd 0 {vdd}
 
+* enable held high
+ren vdd enable 100
+
 * RF port, -40 dBm available, 50 ohm a side, grounded at DC
 vrf_p rf_src_p 0 dc 0 sin(0 {a_rf} {f_rf})
 vrf_n rf_src_n 0 dc 0 sin(0 {-a_rf} {f_rf})
@@ -39,7 +42,7 @@ aout [tap_high_d tap_low_d settling_d] [tap_high tap_low settling] to_analog
 .model to_analog dac_bridge out_low=0 out_high={vdd} t_rise=100p t_fall=100p
 
 * mixer and ADC load
-xdut rf_p rf_n lo_p lo_n tap_high tap_low if_p if_n vdd 0 mixer_top
+xdut rf_p rf_n lo_p lo_n tap_high tap_low if_p if_n enable vdd 0 mixer_top
 cadc_p if_p 0 1p
 cadc_n if_n 0 1p
 

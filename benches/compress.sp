@@ -10,6 +10,9 @@ Low-range compression with a strong tone
 
 vsupply vdd 0 {vdd}
 
+* enable held high
+ren vdd enable 100
+
 * RF port, 50 ohm a side, grounded at DC
 vrf_p rf_src_p 0 dc 0 sin(0 {a_rf} {f_rf})
 vrf_n rf_src_n 0 dc 0 sin(0 {-a_rf} {f_rf})
@@ -26,7 +29,7 @@ rlo_n lo_src_n lo_n 50
 rtap_h tap_high 0 100
 rtap_l vdd tap_low 100
 
-xdut rf_p rf_n lo_p lo_n tap_high tap_low if_p if_n vdd 0 mixer_top
+xdut rf_p rf_n lo_p lo_n tap_high tap_low if_p if_n enable vdd 0 mixer_top
 cadc_p if_p 0 1p
 cadc_n if_n 0 1p
 

@@ -5,6 +5,9 @@ Core range step, quad frozen
 
 vsupply vdd 0 {vdd}
 
+* enable held high
+ren vdd enable 100
+
 * gate drive from vb_rf through 200 ohm, as R_p feeds the gates at IF
 vdrive vb_rf drive_n dc 0 ac 1
 xrp_p vb_rf g_p 0 sky130_fd_pr__res_high_po w=5 l=1.8
@@ -21,7 +24,7 @@ rtap_h tap_high_src tap_high 100
 rtap_l tap_low_src tap_low 100
 
 * drawn core with the followers and the bias block, wired as in the chain
-xpath g_p g_n lo_gate_p lo_gate_n tap_high tap_low if_p if_n vb_rf vdd 0 mixer_ifpath
+xpath g_p g_n lo_gate_p lo_gate_n tap_high tap_low if_p if_n vb_rf enable vdd 0 mixer_ifpath
 cadc_p if_p 0 1p
 cadc_n if_n 0 1p
 

@@ -21,6 +21,9 @@ DSB noise figure estimate, quad frozen in each phase
 
 vsupply vdd 0 {vdd}
 
+* enable held high
+ren vdd enable 100
+
 * phase A: lo_gate_p high; phase B: lo_gate_n high
 rlo_ap vdd lo_ap 55
 rlo_an lo_an 0 55
@@ -41,8 +44,8 @@ vrf_bn src_bn 0 dc 0 ac 0.5 180
 rrf_bp src_bp rf_bp 50
 rrf_bn src_bn rf_bn 50
 
-xphase_a rf_ap rf_an lo_ap lo_an tap_ah tap_al if_ap if_an vdd 0 mixer_if
-xphase_b rf_bp rf_bn lo_bp lo_bn tap_bh tap_bl if_bp if_bn vdd 0 mixer_if
+xphase_a rf_ap rf_an lo_ap lo_an tap_ah tap_al if_ap if_an enable vdd 0 mixer_if
+xphase_b rf_bp rf_bn lo_bp lo_bn tap_bh tap_bl if_bp if_bn enable vdd 0 mixer_if
 cadc_ap if_ap 0 1p
 cadc_an if_an 0 1p
 cadc_bp if_bp 0 1p
@@ -55,7 +58,7 @@ rtap_ch vdd tap_ch 100
 rtap_cl tap_cl 0 100
 xrp_cp vb_rf_c g_cp 0 sky130_fd_pr__res_high_po w=5 l=1.8
 xrp_cn vb_rf_c g_cn 0 sky130_fd_pr__res_high_po w=5 l=1.8
-xinject g_cp g_cn lo_cp lo_cn tap_ch tap_cl if_cp if_cn vb_rf_c vdd 0 mixer_ifpath inject=1
+xinject g_cp g_cn lo_cp lo_cn tap_ch tap_cl if_cp if_cn vb_rf_c enable vdd 0 mixer_ifpath inject=1
 cadc_cp if_cp 0 1p
 cadc_cn if_cn 0 1p
 

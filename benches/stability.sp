@@ -3,6 +3,9 @@ Follower and bias loop gains in place, quad frozen
 
 vsupply vdd 0 {vdd}
 
+* enable held high
+ren vdd enable 100
+
 * gates biased through 200 ohm from vb_rf in each copy
 xrp_pp vb_rf_p g_pp 0 sky130_fd_pr__res_high_po w=5 l=1.8
 xrp_pn vb_rf_p g_pn 0 sky130_fd_pr__res_high_po w=5 l=1.8
@@ -16,8 +19,8 @@ rtap_h vdd tap_high 100
 rtap_l tap_low 0 100
 
 * one copy a side, each with its own probe driven
-xpos g_pp g_pn lo_gate_p lo_gate_n tap_high tap_low if_pp if_pn vb_rf_p vdd 0 mixer_ifpath probe_p=1
-xneg g_np g_nn lo_gate_p lo_gate_n tap_high tap_low if_np if_nn vb_rf_n vdd 0 mixer_ifpath probe_n=1
+xpos g_pp g_pn lo_gate_p lo_gate_n tap_high tap_low if_pp if_pn vb_rf_p enable vdd 0 mixer_ifpath probe_p=1
+xneg g_np g_nn lo_gate_p lo_gate_n tap_high tap_low if_np if_nn vb_rf_n enable vdd 0 mixer_ifpath probe_n=1
 cadc_pp if_pp 0 1p
 cadc_pn if_pn 0 1p
 cadc_np if_np 0 1p
@@ -30,7 +33,7 @@ rlo_bias_p vdd lo_bias_p 55
 rlo_bias_n lo_bias_n 0 55
 rtap_bias_h vdd tap_bias_h 100
 rtap_bias_l tap_bias_l 0 100
-xmif port_p port_n lo_bias_p lo_bias_n tap_bias_h tap_bias_l out_p out_n vdd 0 mixer_if
+xmif port_p port_n lo_bias_p lo_bias_n tap_bias_h tap_bias_l out_p out_n enable vdd 0 mixer_if
 cadc_p out_p 0 1p
 cadc_n out_n 0 1p
 

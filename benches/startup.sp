@@ -7,6 +7,9 @@ Bias start-up after a supply ramp
 vsup vdd 0 pwl(0 0 {ramp_us*1u} {vdd})
 vramp ramp_mark 0 {ramp_us}
 
+* enable held high
+ren vdd enable 100
+
 * RF port grounded through 50 ohm a side
 rport_p port_p 0 50
 rport_n port_n 0 50
@@ -18,7 +21,7 @@ rtap_h vdd tap_high 100
 rtap_l tap_low 0 100
 
 * bias block with the loads that it has in the chain
-xmif port_p port_n lo_gate_p lo_gate_n tap_high tap_low if_p if_n vdd 0 mixer_if
+xmif port_p port_n lo_gate_p lo_gate_n tap_high tap_low if_p if_n enable vdd 0 mixer_if
 cadc_p if_p 0 1p
 cadc_n if_n 0 1p
 

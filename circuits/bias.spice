@@ -1,7 +1,7 @@
 * Bias: beta multiplier, gm reference for vb_rf, replica loop for vb_bleed, follower currents and vcm
 .include gm_ref.spice
 
-.subckt bias vdd vss vb_rf vb_bleed ib_p ib_n vcm
+.subckt bias vdd vss en vb_rf vb_bleed ib_p ib_n vcm
 + params: probe_beta=0 probe_dref=0 probe_bleed=0 probe_vcm=0 probe_gm=0
 
 * replica of one core side

@@ -43,7 +43,7 @@ cw4 stage3 vss 5f
 
 .ends lo_buffer_chain
 
-.subckt lo_buffer in_p in_n out_p out_n vdd vss
+.subckt lo_buffer in_p in_n out_p out_n en vdd vss
 xchain_p in_p out_p vdd vss lo_buffer_chain
 xchain_n in_n out_n vdd vss lo_buffer_chain
 .ends lo_buffer

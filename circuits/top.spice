@@ -1,12 +1,12 @@
 * Mixer top level with estimated wire loads outside the core
 
 * gate to ADC pin, shared by the chain and the frozen-quad benches
-.subckt mixer_ifpath g_p g_n lo_gate_p lo_gate_n tap_high tap_low if_p if_n vb_rf vdd vss
+.subckt mixer_ifpath g_p g_n lo_gate_p lo_gate_n tap_high tap_low if_p if_n vb_rf en vdd vss
 + params: probe_p=0 probe_n=0 inject=0
 xcore g_p g_n lo_gate_p lo_gate_n tap_high tap_low n0_p n0_n vb_bleed vdd_core vss mixer_core
 xfollow_p n0_p if_p vdd_follow vss vcm ib_follow_p follower probe={probe_p}
 xfollow_n n0_n if_n vdd_follow vss vcm ib_follow_n follower probe={probe_n}
-xbias vdd_bias vss vb_rf vb_bleed ib_p ib_n vcm bias
+xbias vdd_bias vss en vb_rf vb_bleed ib_p ib_n vcm bias
 
 * bench hooks: supply and follower bias ammeters, an AC current into vcm and a differential AC current into n0,
 * all zero in use
@@ -38,16 +38,16 @@ cwire_ifn if_n vss 50f
 .ends mixer_ifpath
 
 * RF port to ADC pin, without the LO buffer
-.subckt mixer_if rf_p rf_n lo_gate_p lo_gate_n tap_high tap_low if_p if_n vdd vss
+.subckt mixer_if rf_p rf_n lo_gate_p lo_gate_n tap_high tap_low if_p if_n en vdd vss
 + params: probe_p=0 probe_n=0
 xmatch rf_p rf_n g_p g_n vb_rf vss rf_match
-xpath g_p g_n lo_gate_p lo_gate_n tap_high tap_low if_p if_n vb_rf vdd vss mixer_ifpath
+xpath g_p g_n lo_gate_p lo_gate_n tap_high tap_low if_p if_n vb_rf en vdd vss mixer_ifpath
 + probe_p={probe_p} probe_n={probe_n}
 .ends mixer_if
 
-.subckt mixer_top rf_p rf_n lo_p lo_n tap_high tap_low if_p if_n vdd vss
-xif rf_p rf_n lo_gate_p lo_gate_n tap_high tap_low if_p if_n vdd vss mixer_if
-xlo lo_p lo_n lo_gate_p lo_gate_n vdd_lo vss lo_buffer
+.subckt mixer_top rf_p rf_n lo_p lo_n tap_high tap_low if_p if_n en vdd vss
+xif rf_p rf_n lo_gate_p lo_gate_n tap_high tap_low if_p if_n en vdd vss mixer_if
+xlo lo_p lo_n lo_gate_p lo_gate_n en vdd_lo vss lo_buffer
 
 * supply ammeter of the LO buffer, zero in use
 vsense_lo vdd vdd_lo dc 0
@@ -59,4 +59,7 @@ cwire_lon lo_gate_n vss 30f
 * tap control lines from the range control
 cwire_th tap_high vss 10f
 cwire_tl tap_low vss 10f
+
+* enable line to the bias block and the LO buffer
+cwire_en en vss 10f
 .ends mixer_top

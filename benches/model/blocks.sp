@@ -3,6 +3,9 @@ Model parameters from block simulations, quad frozen
 
 vsupply vdd 0 {vdd}
 
+* enable held high
+ren vdd enable 100
+
 * symmetric gate drive about vb_rf through R_p, high range
 vdiff_a diff_a 0 dc 0 ac 1
 edrive_ap drive_ap vb_rf_a diff_a 0 0.5
@@ -13,7 +16,7 @@ rlo_ap vdd lo_ap 55
 rlo_an lo_an 0 55
 rtap_ah vdd tap_ah 100
 rtap_al tap_al 0 100
-xa g_ap g_an lo_ap lo_an tap_ah tap_al if_ap if_an vb_rf_a vdd 0 mixer_ifpath
+xa g_ap g_an lo_ap lo_an tap_ah tap_al if_ap if_an vb_rf_a enable vdd 0 mixer_ifpath
 cadc_ap if_ap 0 1p
 cadc_an if_an 0 1p
 
@@ -27,7 +30,7 @@ rlo_bp vdd lo_bp 55
 rlo_bn lo_bn 0 55
 rtap_bh tap_bh 0 100
 rtap_bl vdd tap_bl 100
-xb g_bp g_bn lo_bp lo_bn tap_bh tap_bl if_bp if_bn vb_rf_b vdd 0 mixer_ifpath
+xb g_bp g_bn lo_bp lo_bn tap_bh tap_bl if_bp if_bn vb_rf_b enable vdd 0 mixer_ifpath
 cadc_bp if_bp 0 1p
 cadc_bn if_bn 0 1p
 
@@ -38,7 +41,7 @@ rlo_cp vdd lo_cp 55
 rlo_cn lo_cn 0 55
 rtap_ch vdd tap_ch 100
 rtap_cl tap_cl 0 100
-xc g_cp g_cn lo_cp lo_cn tap_ch tap_cl if_cp if_cn vb_rf_c vdd 0 mixer_ifpath inject=1
+xc g_cp g_cn lo_cp lo_cn tap_ch tap_cl if_cp if_cn vb_rf_c enable vdd 0 mixer_ifpath inject=1
 cadc_cp if_cp 0 1p
 cadc_cn if_cn 0 1p
 
@@ -50,7 +53,7 @@ rlo_dp vdd_d lo_dp 55
 rlo_dn lo_dn 0 55
 rtap_dh vdd_d tap_dh 100
 rtap_dl tap_dl 0 100
-xd g_dp g_dn lo_dp lo_dn tap_dh tap_dl if_dp if_dn vb_rf_d vdd_d 0 mixer_ifpath
+xd g_dp g_dn lo_dp lo_dn tap_dh tap_dl if_dp if_dn vb_rf_d enable vdd_d 0 mixer_ifpath
 cadc_dp if_dp 0 1p
 cadc_dn if_dn 0 1p
 
@@ -63,7 +66,7 @@ rlo_ep vdd lo_ep 55
 rlo_en lo_en 0 55
 rtap_eh vdd tap_eh 100
 rtap_el tap_el 0 100
-xe rf_p rf_n lo_ep lo_en tap_eh tap_el if_ep if_en vdd 0 mixer_if
+xe rf_p rf_n lo_ep lo_en tap_eh tap_el if_ep if_en enable vdd 0 mixer_if
 cadc_ep if_ep 0 1p
 cadc_en if_en 0 1p
 

@@ -10,6 +10,9 @@ Chain transient with the taps held by the bench, both ranges
 
 vsupply vdd 0 {vdd}
 
+* enable held high
+ren vdd enable 100
+
 * RF port, -40 dBm available, 50 ohm a side, grounded at DC
 vrf_p rf_src_p 0 dc 0 sin(0 {a_rf} {f_rf})
 vrf_n rf_src_n 0 dc 0 sin(0 {-a_rf} {f_rf})
@@ -27,7 +30,7 @@ vtap_h tap_high 0 pwl(0 {vdd} 620n {vdd} 620.1n 0)
 vtap_l tap_low 0 pwl(0 0 600n 0 600.1n {vdd})
 
 * mixer and ADC load
-xdut rf_p rf_n lo_p lo_n tap_high tap_low if_p if_n vdd 0 mixer_top
+xdut rf_p rf_n lo_p lo_n tap_high tap_low if_p if_n enable vdd 0 mixer_top
 cadc_p if_p 0 1p
 cadc_n if_n 0 1p
 

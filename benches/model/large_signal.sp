@@ -9,6 +9,9 @@ Large-signal transconductance at 2.44 GHz for the model, quad frozen
 
 vsupply vdd 0 {vdd}
 
+* enable held high
+ren vdd enable 100
+
 * symmetric gate drive about vb_rf through R_p, high range
 vdiff diff 0 dc 0 sin(0 {a_gate} {f_rf})
 edrive_p drive_p vb_rf diff 0 0.5
@@ -19,7 +22,7 @@ rlo_p vdd lo_p 55
 rlo_n lo_n 0 55
 rtap_h vdd tap_h 100
 rtap_l tap_l 0 100
-xdut g_p g_n lo_p lo_n tap_h tap_l if_p if_n vb_rf vdd 0 mixer_ifpath
+xdut g_p g_n lo_p lo_n tap_h tap_l if_p if_n vb_rf enable vdd 0 mixer_ifpath
 cadc_p if_p 0 1p
 cadc_n if_n 0 1p
 

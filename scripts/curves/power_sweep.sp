@@ -12,6 +12,9 @@ Conversion gain at one available power, taps held
 
 vsupply vdd 0 {vdd}
 
+* enable held high
+ren vdd enable 100
+
 * RF port, 50 ohm a side, grounded at DC
 vrf_p rf_src_p 0 dc 0 sin(0 {a_rf} {f_rf})
 vrf_n rf_src_n 0 dc 0 sin(0 {-a_rf} {f_rf})
@@ -30,7 +33,7 @@ vtap_l tap_drive_l 0 {high_range ? 0 : vdd}
 rtap_h tap_drive_h tap_high 100
 rtap_l tap_drive_l tap_low 100
 
-xdut rf_p rf_n lo_p lo_n tap_high tap_low if_p if_n vdd 0 mixer_top
+xdut rf_p rf_n lo_p lo_n tap_high tap_low if_p if_n enable vdd 0 mixer_top
 cadc_p if_p 0 1p
 cadc_n if_n 0 1p
 

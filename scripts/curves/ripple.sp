@@ -15,6 +15,9 @@ Supply rejection at one ripple frequency, LO running, RF port terminated
 * supply with 20 mV of ripple
 vsupply vdd 0 dc {vdd} sin({vdd} {a_ripple*ripple_on} {f_ripple})
 
+* enable held high
+ren vdd enable 100
+
 * RF port terminated, 50 ohm a side
 rrf_p rf_p 0 50
 rrf_n rf_n 0 50
@@ -29,7 +32,7 @@ rlo_n lo_src_n lo_n 50
 rtap_h vdd tap_high 100
 rtap_l tap_low 0 100
 
-xdut rf_p rf_n lo_p lo_n tap_high tap_low if_p if_n vdd 0 mixer_top
+xdut rf_p rf_n lo_p lo_n tap_high tap_low if_p if_n enable vdd 0 mixer_top
 cadc_p if_p 0 1p
 cadc_n if_n 0 1p
 

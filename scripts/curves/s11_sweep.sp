@@ -3,6 +3,9 @@ Input match from 1.5 to 3.5 GHz, quad frozen
 
 vsupply vdd 0 {vdd}
 
+* enable held high
+ren vdd enable 100
+
 * port source, 1 V differential EMF behind 50 ohm a side
 vrf_p rf_src_p 0 dc 0 ac 0.5
 vrf_n rf_src_n 0 dc 0 ac 0.5 180
@@ -15,7 +18,7 @@ rlo_n lo_gate_n 0 55
 rtap_h vdd tap_high 100
 rtap_l tap_low 0 100
 
-xdut rf_p rf_n lo_gate_p lo_gate_n tap_high tap_low if_p if_n vdd 0 mixer_if
+xdut rf_p rf_n lo_gate_p lo_gate_n tap_high tap_low if_p if_n enable vdd 0 mixer_if
 cadc_p if_p 0 1p
 cadc_n if_n 0 1p
 
