@@ -56,8 +56,8 @@ rlo_cp vdd lo_cp 55
 rlo_cn lo_cn 0 55
 rtap_ch vdd tap_ch 100
 rtap_cl tap_cl 0 100
-xrp_cp vb_rf_c g_cp 0 sky130_fd_pr__res_high_po w=5 l=1.8
-xrp_cn vb_rf_c g_cn 0 sky130_fd_pr__res_high_po w=5 l=1.8
+xrp_cp vb_rf_c g_cp 0 sky130_fd_pr__res_high_po_5p73 l=2.25
+xrp_cn vb_rf_c g_cn 0 sky130_fd_pr__res_high_po_5p73 l=2.25
 xinject g_cp g_cn lo_cp lo_cn tap_ch tap_cl if_cp if_cn vb_rf_c enable vdd 0 mixer_ifpath inject=1
 cadc_cp if_cp 0 1p
 cadc_cn if_cn 0 1p

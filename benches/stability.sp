@@ -7,10 +7,10 @@ vsupply vdd 0 {vdd}
 ren vdd enable 100
 
 * gates biased through 200 ohm from vb_rf in each copy
-xrp_pp vb_rf_p g_pp 0 sky130_fd_pr__res_high_po w=5 l=1.8
-xrp_pn vb_rf_p g_pn 0 sky130_fd_pr__res_high_po w=5 l=1.8
-xrp_np vb_rf_n g_np 0 sky130_fd_pr__res_high_po w=5 l=1.8
-xrp_nn vb_rf_n g_nn 0 sky130_fd_pr__res_high_po w=5 l=1.8
+xrp_pp vb_rf_p g_pp 0 sky130_fd_pr__res_high_po_5p73 l=2.25
+xrp_pn vb_rf_p g_pn 0 sky130_fd_pr__res_high_po_5p73 l=2.25
+xrp_np vb_rf_n g_np 0 sky130_fd_pr__res_high_po_5p73 l=2.25
+xrp_nn vb_rf_n g_nn 0 sky130_fd_pr__res_high_po_5p73 l=2.25
 
 * quad gates held through the LO buffer's output resistance, high range
 rlo_p vdd lo_gate_p 55

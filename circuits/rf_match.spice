@@ -8,8 +8,9 @@ rcoil coil_mid coil_end 10.9
 xblock coil_end gate sky130_fd_pr__cap_mim_m3_1 w=63 l=63
 * trim, tunes the gate node with the gate capacitance
 xtrim gate vss sky130_fd_pr__cap_mim_m3_1 w=16.4 l=16.4
-* R_p, one wide unit: 200 ohm sets the real part that the match transforms to 50 ohm
-xrp gate vb_rf vss sky130_fd_pr__res_high_po w=5 l=1.8
+* R_p, one unit of the drawable 5.73 um width: 200 ohm sets the real part that the match transforms to 50 ohm
+* l = 2.25 um gives 200.2 ohm at tt, 222.1 ohm at ss_cold and 176.3 ohm at ff_hot (op runs of the unit alone).
+xrp gate vb_rf vss sky130_fd_pr__res_high_po_5p73 l=2.25
 .ends rf_match_side
 
 .subckt rf_match rf_p rf_n g_p g_n vb_rf vss

@@ -10,8 +10,8 @@ ren vdd enable 100
 vdiff_a diff_a 0 dc 0 ac 1
 edrive_ap drive_ap vb_rf_a diff_a 0 0.5
 edrive_an drive_an vb_rf_a diff_a 0 -0.5
-xrp_ap drive_ap g_ap 0 sky130_fd_pr__res_high_po w=5 l=1.8
-xrp_an drive_an g_an 0 sky130_fd_pr__res_high_po w=5 l=1.8
+xrp_ap drive_ap g_ap 0 sky130_fd_pr__res_high_po_5p73 l=2.25
+xrp_an drive_an g_an 0 sky130_fd_pr__res_high_po_5p73 l=2.25
 rlo_ap vdd lo_ap 55
 rlo_an lo_an 0 55
 rtap_ah vdd tap_ah 100
@@ -24,8 +24,8 @@ cadc_an if_an 0 1p
 vdiff_b diff_b 0 dc 0 ac 1
 edrive_bp drive_bp vb_rf_b diff_b 0 0.5
 edrive_bn drive_bn vb_rf_b diff_b 0 -0.5
-xrp_bp drive_bp g_bp 0 sky130_fd_pr__res_high_po w=5 l=1.8
-xrp_bn drive_bn g_bn 0 sky130_fd_pr__res_high_po w=5 l=1.8
+xrp_bp drive_bp g_bp 0 sky130_fd_pr__res_high_po_5p73 l=2.25
+xrp_bn drive_bn g_bn 0 sky130_fd_pr__res_high_po_5p73 l=2.25
 rlo_bp vdd lo_bp 55
 rlo_bn lo_bn 0 55
 rtap_bh tap_bh 0 100
@@ -35,8 +35,8 @@ cadc_bp if_bp 0 1p
 cadc_bn if_bn 0 1p
 
 * 1 A differential AC into n0, gates held, high range
-xrp_cp vb_rf_c g_cp 0 sky130_fd_pr__res_high_po w=5 l=1.8
-xrp_cn vb_rf_c g_cn 0 sky130_fd_pr__res_high_po w=5 l=1.8
+xrp_cp vb_rf_c g_cp 0 sky130_fd_pr__res_high_po_5p73 l=2.25
+xrp_cn vb_rf_c g_cn 0 sky130_fd_pr__res_high_po_5p73 l=2.25
 rlo_cp vdd lo_cp 55
 rlo_cn lo_cn 0 55
 rtap_ch vdd tap_ch 100
@@ -47,8 +47,8 @@ cadc_cn if_cn 0 1p
 
 * 1 V AC on a supply of its own, high range
 vsupply_d vdd_d 0 dc {vdd} ac 1
-xrp_dp vb_rf_d g_dp 0 sky130_fd_pr__res_high_po w=5 l=1.8
-xrp_dn vb_rf_d g_dn 0 sky130_fd_pr__res_high_po w=5 l=1.8
+xrp_dp vb_rf_d g_dp 0 sky130_fd_pr__res_high_po_5p73 l=2.25
+xrp_dn vb_rf_d g_dn 0 sky130_fd_pr__res_high_po_5p73 l=2.25
 rlo_dp vdd_d lo_dp 55
 rlo_dn lo_dn 0 55
 rtap_dh vdd_d tap_dh 100

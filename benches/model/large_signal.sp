@@ -16,8 +16,8 @@ ren vdd enable 100
 vdiff diff 0 dc 0 sin(0 {a_gate} {f_rf})
 edrive_p drive_p vb_rf diff 0 0.5
 edrive_n drive_n vb_rf diff 0 -0.5
-xrp_p drive_p g_p 0 sky130_fd_pr__res_high_po w=5 l=1.8
-xrp_n drive_n g_n 0 sky130_fd_pr__res_high_po w=5 l=1.8
+xrp_p drive_p g_p 0 sky130_fd_pr__res_high_po_5p73 l=2.25
+xrp_n drive_n g_n 0 sky130_fd_pr__res_high_po_5p73 l=2.25
 rlo_p vdd lo_p 55
 rlo_n lo_n 0 55
 rtap_h vdd tap_h 100

@@ -10,8 +10,8 @@ ren vdd enable 100
 
 * gate drive from vb_rf through 200 ohm, as R_p feeds the gates at IF
 vdrive vb_rf drive_n dc 0 ac 1
-xrp_p vb_rf g_p 0 sky130_fd_pr__res_high_po w=5 l=1.8
-xrp_n drive_n g_n 0 sky130_fd_pr__res_high_po w=5 l=1.8
+xrp_p vb_rf g_p 0 sky130_fd_pr__res_high_po_5p73 l=2.25
+xrp_n drive_n g_n 0 sky130_fd_pr__res_high_po_5p73 l=2.25
 
 * quad gates held through the LO buffer's output resistance
 rlo_p vdd lo_gate_p 55
