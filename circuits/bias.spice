@@ -43,12 +43,12 @@ xcvbrf vb_rf vss sky130_fd_pr__cap_mim_m3_1 w=40 l=40
 * The sense device is a unit of the beta multiplier's diode, so the pull-down on pbias is released only once
 * the loop carries several times the pull-up current. Do not move the injector between pbias and vbeta,
 * because it would tie the two nodes together and can hold the loop near zero current at ss_cold.
-xsu1 su vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xsu1 su enb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xsu2 su vbeta vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 xsu3 pbias su vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * transconductor bias, gm held at 4.5 / (4 R_unit) of the ladder's poly
-xgmref vdd vss pbias vb_rf gm_ref probe={probe_gm}
+xgmref vdd vss en pbias vb_rf gm_ref probe={probe_gm}
 
 * threshold-referenced current, 13.4 uA at tt
 * The quad current is taken from here, not from the beta multiplier, because it must stay within 0.3 to 0.4 mA
@@ -122,5 +122,24 @@ xbuf_ld vbuf_d vbuf_d vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16
 xbuf_lo vcm vbuf_d vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * about 40 uA, so vcm sees a few kohm
 xbuf_tail vbuf_t dref vss vss sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+
+* enable inverter, near-minimum devices: enb drives only the off switches and xsu1
+xenb_n enb en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xenb_p enb en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+
+* off switches
+* Minimum devices: the bias current falls below 1 uA within 0.5 us of en falling (schematic, ss_cold), and
+* from then on each switch carries only leakage.
+xoff_pbias pbias en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xoff_vbeta vbeta enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xoff_vbrf vb_rf enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xoff_dref dref enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xoff_pflat pflat en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xoff_bleed vb_bleed en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* The start-up pull-up xsu1 is turned off at its gate by enb and su is held low here, so that the injector
+* cannot pull pbias down against xoff_pbias.
+xoff_su su enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* vcm rests at vdd like n0, so the coupling capacitors hold no charge and xbuf_lo has no drain voltage.
+xoff_vcm vcm en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 .ends bias

@@ -1,6 +1,6 @@
 * Transconductance reference
 
-.subckt gm_ref vdd vss pbias vb_rf params: probe=0
+.subckt gm_ref vdd vss en pbias vb_rf params: probe=0
 
 * reference current, two copies of the beta multiplier's current
 * The loop sets gm from the ratio m = 4.5 alone, so this current need not follow R (32 uA at tt).
@@ -43,6 +43,11 @@ xm9 y nref vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.
 * vb_rf carries 3.2 pF and, through R_p, both gates with their 8 pF DC blocks, so the crossover must stay
 * well below the diode's pole.
 xcy y vdd sky130_fd_pr__cap_mim_m3_1 w=78 l=78
+
+* off switch
+* y holds its voltage on xcy after pbias is pulled up, and xpo would go on driving the vb_rf diode, so y is
+* pulled to vdd while en is low. A minimum device brings it within 50 mV of vdd in 0.8 us (schematic, ss_cold).
+xoff_y y en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * loop-gain probe, driver gate to comparison node
 vprobe ydrv y dc 0 ac {probe}
