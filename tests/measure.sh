@@ -24,6 +24,16 @@ near "$out/known.log" case_pm 52.56 1
 near "$out/known.log" case_fu_mhz 78.61e6 1e6
 near "$out/known.log" case_pm_negated 232.56 1
 
+# run the two-period DFT deck
+echo "running measure_windowed"
+if ! ngspice -b tests/cases/measure_windowed.sp >"$out/windowed.log" 2>&1; then
+  check measure_windowed "ngspice exited non-zero"
+fi
+grep -q -i "error" "$out/windowed.log" && check measure_windowed_clean "ngspice printed an error"
+near "$out/windowed.log" case_windowed_amp 0.3004 0.0003
+near "$out/windowed.log" case_windowed_phase -60 0.5
+near "$out/windowed.log" case_plain_amp 0.3093 0.0005
+
 # run the loop, extreme and settling deck
 echo "running measure_known_loops"
 if ! ngspice -b tests/cases/measure_known_loops.sp >"$out/known_loops.log" 2>&1; then
@@ -56,7 +66,7 @@ fi
 
 # run the decks whose input is missing or garbled: no figure may come out
 for name in measure_missing measure_garbled measure_loop_missing measure_loop_real measure_loop_above \
-  measure_extreme_missing measure_extreme_complex measure_settle_ac; do
+  measure_extreme_missing measure_extreme_complex measure_settle_ac measure_windowed_span; do
   echo "running $name"
   ngspice -b "tests/cases/$name.sp" >"$out/$name.log" 2>&1
   value=$(awk '$1 ~ /^case_/ && $2 == "=" && NF == 3 {print $3}' "$out/$name.log")

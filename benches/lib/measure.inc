@@ -5,9 +5,12 @@
 * measure = 4: least and greatest value over the real vectors named in the list extreme_names -> extreme_min, extreme_max
 * measure = 5: last time after settle_from at which settle_wave is outside 5 % of its final value, or outside settle_floor
 *              when that is wider -> settle_final, settle_time (s)
+* measure = 6: as 1, over exactly two periods of dft_freq, as three one-period DFTs half a period apart weighted
+*              1, 2, 1 -> dft_amp, dft_phase (deg)
 
 * clear old results, because a failed let or meas keeps them
 unlet dft_amp dft_phase dft_re dft_im dft_cos dft_sin dft_points
+unlet dft_half dft_first dft_last dft_weight dft_span dft_part_re dft_part_im
 unlet pm_deg pm_fu pm_ph pm_mag pm_phase pm_points pm_sweep pm_imag pm_dc_db pm_lo pm_hi pm_cross pm_step
 unlet pm_at pm_wrapped pm_candidate pm_any pm_logf pm_crossing_hz
 unlet extreme_min extreme_max extreme_next extreme_listed extreme_read extreme_imag
@@ -126,3 +129,38 @@ if $measure = 5
     unlet settle_final settle_time
   end
 end
+
+* weight three one-period DFTs 1, 2, 1
+* A slow exponential, such as a coupling capacitor recovering after a tone starts, leaks into a one-period
+* DFT with a sign that flips every half period, so this weighting cancels most of it.
+if $measure = 6
+  let dft_points = length(dft_time)
+  let dft_half = floor((dft_points - 1)/4 + 0.5)
+  let dft_span = 2*dft_half
+  let dft_re = 0
+  let dft_im = 0
+  foreach dft_offset 0 1 2
+    let dft_first = $dft_offset*dft_half
+    let dft_last = dft_first + dft_span
+    let dft_weight = 0.25 + 0.25*($dft_offset eq 1)
+    let dft_cos = dft_in[dft_first, dft_last]*cos(2*pi*dft_freq*dft_time[dft_first, dft_last])
+    let dft_sin = dft_in[dft_first, dft_last]*sin(2*pi*dft_freq*dft_time[dft_first, dft_last])
+    let dft_part_re = 2*(mean(dft_cos)*(dft_span + 1) - dft_cos[dft_span])/dft_span
+    let dft_part_im = 2*(mean(dft_sin)*(dft_span + 1) - dft_sin[dft_span])/dft_span
+    let dft_re = dft_re + dft_weight*dft_part_re
+    let dft_im = dft_im + dft_weight*dft_part_im
+  end
+  let dft_amp = sqrt(dft_re^2 + dft_im^2)
+  let dft_phase = 180/pi*cph(dft_re - j(dft_im))
+
+  * check the input before any figure is used
+  if 4*dft_half ne dft_points - 1
+    echo "measure: error, the two-period DFT needs a multiple of four intervals"
+    unlet dft_amp dft_phase
+  end
+  if abs(dft_freq*(dft_time[dft_points-1] - dft_time[0]) - 2) gt 5e-4
+    echo "measure: error, dft_time does not span two periods of dft_freq"
+    unlet dft_amp dft_phase
+  end
+end
+
