@@ -34,9 +34,9 @@ vsel_h sel_high 0 pwl(0 {vdd} {t_change} {vdd} {t_change+100p} 0)
 vsel_l sel_low 0 pwl(0 0 {t_change} 0 {t_change+100p} {vdd})
 
 * range control, co-simulated in Icarus
-ain [clk rst_n sel_high sel_low] [clk_d rst_n_d sel_high_d sel_low_d] to_logic
+ain [clk rst_n sel_high sel_low enable] [clk_d rst_n_d sel_high_d sel_low_d enable_d] to_logic
 .model to_logic adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p
-actl [clk_d rst_n_d sel_high_d sel_low_d] [tap_high_d tap_low_d settling_d] null range_logic
+actl [clk_d rst_n_d sel_high_d sel_low_d enable_d] [tap_high_d tap_low_d settling_d] null range_logic
 .model range_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/range_ctrl.vvp"] delay=10p
 aout [tap_high_d tap_low_d settling_d] [tap_high tap_low settling] to_analog
 .model to_analog dac_bridge out_low=0 out_high={vdd} t_rise=100p t_fall=100p

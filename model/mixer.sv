@@ -22,13 +22,16 @@ module mixer_model #(
     parameter real SupplyPRe     = 0.0,
     parameter real SupplyPIm     = 0.0,
     parameter real SupplyNRe     = 0.0,
-    parameter real SupplyNIm     = 0.0
+    parameter real SupplyNIm     = 0.0,
+    // time from the rise of enable to a settled IF, held at zero meanwhile
+    parameter real WakeUs        = 3.0
 ) (
     input  real  rf,
     input  real  lo,
     input  real  vdd,
     input  logic tap_high,
     input  logic tap_low,
+    input  logic enable,
     output real  if_p,
     output real  if_n,
     output logic unloaded
@@ -54,6 +57,8 @@ module mixer_model #(
   real ladder_last, pole_last, coupled, supply_last, supply_slope, ripple;
   real pole_weight, pole_feedback;
   real signal_p, signal_n;
+  real wake_end;
+  bit  asleep;
 
   initial begin
     ladder_last = 0.0;
@@ -63,6 +68,8 @@ module mixer_model #(
     if_p        = 0.0;
     if_n        = 0.0;
     unloaded    = 1'b0;
+    wake_end    = 0.0;
+    asleep      = 1'b0;
   end
 
   // Evaluate half a step after the bench drives its inputs, to avoid a race at equal times.
@@ -117,6 +124,22 @@ module mixer_model #(
       supply_last = vdd;
       signal_p = 0.5 * coupled + SupplyPRe * ripple + SupplyPIm * supply_slope;
       signal_n = -0.5 * coupled + SupplyNRe * ripple + SupplyNIm * supply_slope;
+
+      // Hold the IF at zero while off and for WakeUs after enable rises, and restart the
+      // filters from rest. Only a rise after a low counts, so enable high from time 0 needs no wake.
+      if (enable !== 1'b1) begin
+        asleep = 1'b1;
+      end else if (asleep) begin
+        asleep = 1'b0;
+        wake_end = $realtime + WakeUs * 1.0e3;
+      end
+      if (asleep || $realtime < wake_end) begin
+        ladder_last = 0.0;
+        pole_last = 0.0;
+        coupled = 0.0;
+        signal_p = 0.0;
+        signal_n = 0.0;
+      end
       if_p = signal_p;
       if_n = signal_n;
 

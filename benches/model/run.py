@@ -195,7 +195,8 @@ def compile_model(parameters, step_ns, name):
     (folder / "model_parameters.svh").write_text(f"`define MODEL_PARAMETERS {text}\n")
     program = folder / "model.vvp"
     done = subprocess.run(["iverilog", "-g2012", "-Wall", "-I", str(folder), "-o", str(program),
-                           str(ROOT / "model" / "mixer.sv"), str(HERE / "tb.sv")],
+                           str(ROOT / "model" / "mixer.sv"), str(ROOT / "rtl" / "range_ctrl.sv"),
+                           str(HERE / "tb.sv")],
                           capture_output=True, text=True)
     if done.returncode != 0 or not program.exists():
         raise BenchError(f"iverilog failed: {(done.stdout + done.stderr).strip()[:300]}")
@@ -336,6 +337,22 @@ def fit_poles(edges_mhz):
     return low_mhz, pole_mhz
 
 
+def wake_cover(program):
+    """Check that settling stays high while the model holds its IF after enable rises."""
+    for low_ns in (5.0, 1000.0):
+        out = model(program, amplitude=1.0e-3, frequency=F_IF, lo=0.0, off_ns=215.0, low_ns=low_ns,
+                    settle_ns=215.0 + low_ns + 4000.0, window_ns=100.0, probe0=F_IF)
+        for name in ("wake_held_ns", "wake_settling_ns", "wake_uncovered_steps"):
+            if name not in out:
+                raise BenchError(f"the wake run printed no {name}")
+        if out["wake_held_ns"] <= 0.0 or out["wake_settling_ns"] <= 0.0:
+            raise BenchError(f"enable low {low_ns:g} ns: the IF was never held or settling never fell")
+        say(f"enable low {low_ns:g} ns: IF held {out['wake_held_ns']:.1f} ns after the rise, "
+            f"settling high for {out['wake_settling_ns']:.1f} ns")
+        if out["wake_uncovered_steps"] != 0:
+            raise BenchError(f"enable low {low_ns:g} ns: settling fell while the IF was still held")
+
+
 # chain
 
 def chain():
@@ -403,6 +420,10 @@ def main():
     # IF edges of the model, with the quad held
     say("model IF edges")
     edges = {(high, lower): model_edge(frozen, high, lower) for high in (True, False) for lower in (True, False)}
+
+    # settling against the model's wake time
+    say("model wake runs")
+    wake_cover(frozen)
 
     chain_high, chain_low = chain()
 

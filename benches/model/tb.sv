@@ -7,12 +7,20 @@ module model_tb;
   localparam real Pi = 3.14159265358979;
   localparam int Probes = 4;
 
+  localparam real ClockNs = 20.0;
+
   real rf, lo, vdd, if_p, if_n;
-  logic tap_high, tap_low, unloaded;
+  logic tap_high, tap_low, enable, unloaded;
+  logic clk, rst_n, control_high, control_low, settling;
 
   mixer_model #(`MODEL_PARAMETERS) dut (
-      .rf(rf), .lo(lo), .vdd(vdd), .tap_high(tap_high), .tap_low(tap_low),
+      .rf(rf), .lo(lo), .vdd(vdd), .tap_high(tap_high), .tap_low(tap_low), .enable(enable),
       .if_p(if_p), .if_n(if_n), .unloaded(unloaded)
+  );
+
+  range_ctrl control (
+      .clk(clk), .rst_n(rst_n), .sel_high(1'b1), .sel_low(1'b0), .enable(enable),
+      .tap_high(control_high), .tap_low(control_low), .settling(settling)
   );
 
   real tone_amplitude[2], tone_frequency[2];
@@ -21,6 +29,9 @@ module model_tb;
   real cosine[Probes], sine[Probes], cosine_p, sine_p, cosine_n, sine_n;
   real time_s, difference, phase, amplitude;
   integer range_high, steps, window_steps, unloaded_steps, index, probe;
+  real off_ns, low_ns, held_ns, settled_ns;
+  integer uncovered_steps;
+  bit wake_run;
 
   // read a real plusarg, with a default
   function automatic real argument(input string name, input real fallback);
@@ -48,6 +59,13 @@ module model_tb;
     if (!$value$plusargs("high=%d", range_high)) range_high = 1;
     tap_high = range_high != 0;
     tap_low = range_high == 0;
+    enable = 1'b1;
+    off_ns = argument("off_ns", -1.0);
+    low_ns = argument("low_ns", 0.0);
+    wake_run = off_ns >= 0.0;
+    held_ns = -1.0;
+    settled_ns = -1.0;
+    uncovered_steps = 0;
     cosine_p = 0.0;
     sine_p = 0.0;
     cosine_n = 0.0;
@@ -80,6 +98,15 @@ module model_tb;
         sine_n += if_n * $sin(phase);
       end
       if (unloaded) unloaded_steps++;
+
+      // after the wake, settling must stay high while the IF is held at zero
+      if (wake_run && $realtime > off_ns + low_ns) begin
+        if (if_p == 0.0 && if_n == 0.0) begin
+          held_ns = $realtime - off_ns - low_ns;
+          if (settling !== 1'b1) uncovered_steps++;
+        end
+        if (settling === 1'b0 && settled_ns < 0.0) settled_ns = $realtime - off_ns - low_ns;
+      end
       #(step_ns / 2.0);
     end
 
@@ -91,7 +118,32 @@ module model_tb;
     $display("amplitude_p = %.9e", 2.0 * $sqrt(cosine_p ** 2 + sine_p ** 2) / window_steps);
     $display("amplitude_n = %.9e", 2.0 * $sqrt(cosine_n ** 2 + sine_n ** 2) / window_steps);
     $display("unloaded_steps = %0d", unloaded_steps);
+    if (wake_run) begin
+      $display("wake_held_ns = %.3f", held_ns);
+      $display("wake_settling_ns = %.3f", settled_ns);
+      $display("wake_uncovered_steps = %0d", uncovered_steps);
+    end
     $finish;
+  end
+
+  // Pull enable low at off_ns for low_ns, with the range control reset at the start and
+  // its clock at the 50 MHz maximum, where the wake count is shortest.
+  initial begin
+    clk = 1'b0;
+    rst_n = 1'b0;
+    #0.001;
+    if (wake_run) begin
+      fork
+        forever #(ClockNs / 2.0) clk = ~clk;
+        #(25.0 - 0.001) rst_n = 1'b1;
+        begin
+          #(off_ns - 0.001);
+          enable = 1'b0;
+          #(low_ns);
+          enable = 1'b1;
+        end
+      join_none
+    end
   end
 
 endmodule

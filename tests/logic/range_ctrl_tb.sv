@@ -31,10 +31,15 @@ module range_ctrl_tb;
   localparam int Sequence = 8;
   localparam int IfStep = 9;
   localparam int Start = 10;
-  localparam int Groups = 11;
+  localparam int EnablePulse = 11;
+  localparam int EnableChange = 12;
+  localparam int EnableReset = 13;
+  localparam int Wake = 14;
+  localparam int Immediate = 15;
+  localparam int Groups = 16;
 
   logic clk = 1'b0;
-  logic rst_n, sel_high, sel_low;
+  logic rst_n, sel_high, sel_low, enable;
   logic tap_high, tap_low, settling;
   real rf, lo, vdd, if_p, if_n;
   logic unloaded;
@@ -51,11 +56,13 @@ module range_ctrl_tb;
   int seed = Seed;
   bit present_high;
   int tap_events;
+  int wake_cycles;
+  int case_failures;
 
   // samples after each edge of one case, index 1 is the first edge
-  logic sample_high[0:127];
-  logic sample_low[0:127];
-  logic sample_settling[0:127];
+  logic sample_high[0:511];
+  logic sample_low[0:511];
+  logic sample_settling[0:511];
 
   // IF window
   bit tone_on;
@@ -74,6 +81,11 @@ module range_ctrl_tb;
     group_name[Sequence] = "new tap on one cycle before old off";
     group_name[IfStep]   = "IF steps 12.04 dB with the range";
     group_name[Start]    = "case starts settled in its range";
+    group_name[EnablePulse]  = "enable pulses keep the range";
+    group_name[EnableChange] = "enable low during a change";
+    group_name[EnableReset]  = "enable low during reset";
+    group_name[Wake]         = "settling held for the wake count";
+    group_name[Immediate]    = "settling rises with enable, unclocked";
   end
 
   function automatic void check(input int group, input bit ok, input string what);
@@ -96,6 +108,17 @@ module range_ctrl_tb;
     endcase
   endfunction
 
+  // print a case's progress and its result
+  function automatic void begin_case(input string label);
+    $display("logic: case %s", label);
+    case_failures = total(1'b1);
+  endfunction
+
+  function automatic void end_case(input string label);
+    if (total(1'b1) == case_failures) $display("logic: case %s: pass", label);
+    else $display("logic: case %s: FAIL, %0d checks failed", label, total(1'b1) - case_failures);
+  endfunction
+
   function automatic string range_name(input bit high);
     range_name = high ? "high" : "low";
   endfunction
@@ -105,10 +128,11 @@ module range_ctrl_tb;
     for (int group = 0; group < Groups; group++) total += failed ? failures[group] : checks[group];
   endfunction
 
-  // Check 1 fs after each change of the taps, once the time step has finished. Nothing
-  // in this bench moves at a 1 fs offset from a clock edge or a reset.
-  always @(tap_high or tap_low) begin
-    tap_events++;
+  // Check 1 fs after every event on a pin, once the time step has finished. Nothing
+  // in this bench moves at a 1 fs offset from a clock edge, a reset or an enable edge.
+  always @(tap_high or tap_low) tap_events++;
+
+  always @(clk or rst_n or sel_high or sel_low or enable or tap_high or tap_low) begin
     #0.000001;
     check(BothOff, tap_high === 1'b1 || tap_low === 1'b1,
           $sformatf("taps read %b%b", tap_high, tap_low));
@@ -172,10 +196,12 @@ module range_ctrl_tb;
   // edge (0 for none). After every edge the tap of the range held before it is on, and the
   // other tap is on only if it was on and that tap was still off. Settling is high from an
   // acting edge to the 32nd edge after it, and after a release to the 32nd edge after the
-  // second one, which releases the synchronised reset.
+  // second one, which releases the synchronised reset. With enable pulled low before edge
+  // off_edge, settling is also high from that edge to the end of the wake count, which
+  // starts at wake_edge, the synchronised rise (0 for no enable low).
   task automatic check_case(input int last, input bit old_high, input int first_acting,
-                            input int second_acting, input bit after_release, input int group,
-                            input string label);
+                            input int second_acting, input bit after_release, input int off_edge,
+                            input int wake_edge, input int group, input string label);
     bit target, high, low, next_high, next_low, expect_settling;
     bit sequence_ok, settling_ok, range_ok;
     target = old_high;
@@ -191,14 +217,15 @@ module range_ctrl_tb;
       if (edge_index == first_acting || edge_index == second_acting) target = !target;
       expect_settling = (after_release && edge_index < 2 + SettleCycles) ||
           (first_acting > 0 && edge_index >= first_acting && edge_index < first_acting + SettleCycles) ||
-          (second_acting > 0 && edge_index >= second_acting && edge_index < second_acting + SettleCycles);
+          (second_acting > 0 && edge_index >= second_acting && edge_index < second_acting + SettleCycles) ||
+          (off_edge > 0 && edge_index >= off_edge && edge_index < wake_edge + wake_cycles);
       if (sample_high[edge_index] !== high || sample_low[edge_index] !== low) sequence_ok = 1'b0;
       if (sample_settling[edge_index] !== expect_settling) settling_ok = 1'b0;
     end
     range_ok = sample_high[last] === target && sample_low[last] === !target;
     check(group, range_ok, {label, ": ends outside the ", range_name(target), " range"});
     check(Sequence, sequence_ok, {label, ": taps out of sequence"});
-    check(Settling, settling_ok, {label, ": settling not high for exactly its cycles"});
+    check(off_edge > 0 ? Wake : Settling, settling_ok, {label, ": settling not high for exactly its cycles"});
     present_high = target;
   endtask
 
@@ -207,17 +234,17 @@ module range_ctrl_tb;
     #(Period / 2.0);
     rst_n = 1'b1;
     sample_edges(SettleCycles + 4);
-    check_case(SettleCycles + 4, 1'b1, 0, 0, 1'b1, Reset, label);
+    check_case(SettleCycles + 4, 1'b1, 0, 0, 1'b1, 0, 0, Reset, label);
   endtask
 
-  // Start each case settled in the range that the bench expects. After a miss, wait up to
-  // 64 edges for settling to fall and reset if it does not, so that one miss cannot stop the bench.
+  // Start each case settled in the range that the bench expects. After a miss, wait up to a
+  // wake count for settling to fall and reset if it does not, so that one miss cannot stop the bench.
   task automatic start_settled(input string label);
     bit ok;
     ok = settling === 1'b0 && tap_high === present_high && tap_low === !present_high;
     check(Start, ok, {label, ": does not start settled in the ", range_name(present_high), " range"});
     if (!ok) begin
-      for (int edge_index = 0; edge_index < 64 && settling !== 1'b0; edge_index++) begin
+      for (int edge_index = 0; edge_index < wake_cycles + 8 && settling !== 1'b0; edge_index++) begin
         @(posedge clk);
         #1.0;
       end
@@ -226,11 +253,12 @@ module range_ctrl_tb;
       end else begin
         #(Period / 2.0);
         rst_n = 1'b0;
+        enable = 1'b1;
         {sel_high, sel_low} = 2'b10;
         repeat (2) @(posedge clk);
         #(Period / 2.0);
         rst_n = 1'b1;
-        repeat (SettleCycles + 8) @(posedge clk);
+        repeat (SettleCycles + wake_cycles + 8) @(posedge clk);
         #1.0;
         present_high = 1'b1;
       end
@@ -269,7 +297,7 @@ module range_ctrl_tb;
       end
     join_none
     sample_edges(last);
-    check_case(last, old_high, acting, 0, 1'b0, group, label);
+    check_case(last, old_high, acting, 0, 1'b0, 0, 0, group, label);
   endtask
 
   // Select the other range and assert rst_n in the cycle after edge acting + cycle, where
@@ -317,7 +345,7 @@ module range_ctrl_tb;
       end
     join_none
     sample_edges(3 + delay + SettleCycles + 2);
-    check_case(3 + delay + SettleCycles + 2, 1'b1, 3, 3 + delay, 1'b0, Overlap, label);
+    check_case(3 + delay + SettleCycles + 2, 1'b1, 3, 3 + delay, 1'b0, 0, 0, Overlap, label);
   endtask
 
   // Reset, release, and select low in the cycle after edge delay of the release (0: the pins
@@ -344,7 +372,96 @@ module range_ctrl_tb;
         end
       join_none
     sample_edges(acting + SettleCycles + 2);
-    check_case(acting + SettleCycles + 2, 1'b1, acting, 0, 1'b1, Overlap, label);
+    check_case(acting + SettleCycles + 2, 1'b1, acting, 0, 1'b1, 0, 0, Overlap, label);
+  endtask
+
+  // Pull enable low fall_ns after an edge and raise it at rise_ns, and move the pins to the
+  // other range at change_ns if change is set. Every time counts from that edge and lies more
+  // than 1 ns from an edge. The first edge after the fall sees settling high, and the second
+  // edge after the rise is the synchronised rise.
+  task automatic enable_low(input real fall_ns, input real rise_ns, input bit change, input real change_ns,
+                            input int group, input string label);
+    bit old_high;
+    int acting, off_edge, wake_edge, last;
+
+    begin_case(label);
+    start_settled(label);
+    old_high = present_high;
+    acting = change ? $rtoi($floor(change_ns / Period)) + 3 : 0;
+    off_edge = $rtoi($floor(fall_ns / Period)) + 1;
+    wake_edge = $rtoi($floor(rise_ns / Period)) + 2;
+    last = acting + SettleCycles > wake_edge + wake_cycles ? acting + SettleCycles : wake_edge + wake_cycles;
+    last += 2;
+
+    @(posedge clk);
+    fork
+      begin
+        #(fall_ns);
+        enable = 1'b0;
+        #0.001;
+        check(Immediate, settling === 1'b1, {label, ": settling low 1 ps after enable fell"});
+        #(rise_ns - fall_ns - 0.001);
+        enable = 1'b1;
+      end
+      begin
+        if (change) begin
+          #(change_ns);
+          {sel_high, sel_low} = old_high ? 2'b01 : 2'b10;
+        end
+      end
+    join_none
+    sample_edges(last);
+    check_case(last, old_high, acting, 0, 1'b0, off_edge, wake_edge, group, label);
+    end_case(label);
+  endtask
+
+  // Assert rst_n 10 ns after an edge and release it four cycles later, with enable low from
+  // fall_ns to rise_ns after the same edge. The caller gives off_edge and wake_edge counted
+  // from the release. The synchroniser holds through reset, so a rise under reset is taken
+  // on the fourth edge after the release.
+  task automatic enable_in_reset(input real fall_ns, input real rise_ns, input int off_edge,
+                                 input int wake_edge, input string label);
+    begin_case(label);
+    start_settled(label);
+    @(posedge clk);
+    fork
+      begin
+        #(fall_ns);
+        enable = 1'b0;
+        #(rise_ns - fall_ns);
+        enable = 1'b1;
+      end
+    join_none
+    #(Period / 2.0);
+    rst_n = 1'b0;
+    {sel_high, sel_low} = 2'b10;
+    repeat (4) @(posedge clk);
+    #(Period / 2.0);
+    rst_n = 1'b1;
+    sample_edges(wake_edge + wake_cycles + 2);
+    check_case(wake_edge + wake_cycles + 2, 1'b1, 0, 0, 1'b1, off_edge, wake_edge, EnableReset, label);
+    end_case(label);
+  endtask
+
+  // A reset 40 cycles into a wake count ends it, and settling follows the reset alone.
+  task automatic reset_during_wake(input string label);
+    begin_case(label);
+    start_settled(label);
+    @(posedge clk);
+    #7.0;
+    enable = 1'b0;
+    #5.0;
+    enable = 1'b1;
+    repeat (40) @(posedge clk);
+    #(Period / 2.0);
+    rst_n = 1'b0;
+    {sel_high, sel_low} = 2'b10;
+    repeat (2) @(posedge clk);
+    #(Period / 2.0);
+    rst_n = 1'b1;
+    sample_edges(SettleCycles + 4);
+    check_case(SettleCycles + 4, 1'b1, 0, 0, 1'b1, 0, 0, EnableReset, label);
+    end_case(label);
   endtask
 
   // draw a select change across one period, the second pin up to a period later
@@ -379,6 +496,8 @@ module range_ctrl_tb;
     rst_n = 1'b0;
     sel_high = 1'b0;
     sel_low = 1'b0;
+    enable = 1'b1;
+    wake_cycles = dut.WakeCycles;
     tone_on = 1'b1;
     #0.001;
     $display("logic: reset from time 0");
@@ -469,6 +588,41 @@ module range_ctrl_tb;
       select(2'b01, 7.0, 7.0, Decode, "01 from high");
       reset_during_change(cycle);
     end
+
+    // wake count inside its bounds
+    $display("logic: wake count of %0d cycles", wake_cycles);
+    check(Wake, wake_cycles >= 140 && wake_cycles <= 250,
+          $sformatf("wake count of %0d cycles outside 140 to 250", wake_cycles));
+
+    // enable pulses shorter than a cycle at a spread of phases, and a longer low
+    $display("logic: enable pulses and lows");
+    enable_low(2.5, 2.9, 1'b0, 0.0, EnablePulse, "enable pulse of 0.4 ns at 2.5 ns");
+    enable_low(7.0, 12.0, 1'b0, 0.0, EnablePulse, "enable pulse of 5 ns at 7 ns");
+    select(2'b01, 7.0, 7.0, Decode, "01 from high");
+    enable_low(11.3, 18.8, 1'b0, 0.0, EnablePulse, "enable pulse of 7.5 ns at 11.3 ns, low range");
+    enable_low(17.0, 18.5, 1'b0, 0.0, EnablePulse, "enable pulse of 1.5 ns at 17 ns, low range");
+    enable_low(7.0, 207.0, 1'b0, 0.0, EnablePulse, "enable low for 10 cycles, low range");
+
+    // enable falling at each step of a change, whose acting edge is the third
+    $display("logic: enable low during range changes");
+    enable_low(5.0, 10.0, 1'b1, 27.0, EnableChange, "enable pulse before the pins move");
+    enable_low(47.0, 52.0, 1'b1, 7.0, EnableChange, "enable pulse before the acting edge");
+    enable_low(67.0, 72.0, 1'b1, 7.0, EnableChange, "enable pulse while both taps are on");
+    enable_low(87.0, 92.0, 1'b1, 7.0, EnableChange, "enable pulse as the old tap turns off");
+    enable_low(27.0, 127.0, 1'b1, 7.0, EnableChange, "enable low across a change");
+    enable_low(407.0, 412.0, 1'b1, 7.0, EnableChange, "enable pulse 20 cycles into a change");
+
+    // changes inside a wake count, the later one ending last
+    $display("logic: range changes during a wake count");
+    enable_low(7.0, 12.0, 1'b1, 207.0, EnableChange, "change 10 cycles into a wake count");
+    enable_low(7.0, 12.0, 1'b1, 3007.0, EnableChange, "change outlasting a wake count");
+
+    // enable low while reset is held
+    $display("logic: enable low during reset");
+    enable_in_reset(25.0, 55.0, 1, 4, "enable pulse inside reset");
+    enable_in_reset(5.0, 150.0, 1, 5, "enable low from before reset to after its release");
+    enable_in_reset(45.0, 85.0, 1, 4, "enable rising 5 ns before the release");
+    reset_during_wake("reset during a wake count");
 
     // report
     for (int group = 0; group < Groups; group++)
