@@ -11,10 +11,9 @@ xcc in gate sky130_fd_pr__cap_mim_m3_1 w=7.1 l=7.1
 xrf gate stage1 vss sky130_fd_pr__res_high_po w=1.41 l=43
 
 * Hold the gate at vss when disabled
-* 4 um: 195 ohm, a third of the coupling capacitor's 650 ohm, so the 0 dBm LO moves the gate by 0.16 V
-* and stage 1 by 45 mV at most (schematic, ss_cold). At 8 um its drain slowed the enabled rise at the
-* quad gates by another 1 ps at ss_cold with the LO 1 dB low.
-xclamp gate en_b vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=0.58 ps=5.16
+* 8 um: about 100 ohm, a sixth of the coupling capacitor's 650 ohm, so the 0 dBm LO moves the gate by
+* 0.08 V and stage 1 by 22 mV at most (schematic, ss_cold)
+xclamp gate en_b vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=0.58 ps=9.16
 
 * Amplify the LO
 * Four inverters are used because three lose their swing at ss_cold (85 ps edges,

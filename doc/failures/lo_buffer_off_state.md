@@ -1,6 +1,6 @@
 # LO buffer off state
 
-With enable low the LO buffer cuts stage 1 of each chain from both rails with a header (xhead, 200 um pfet at L = 0.18) and a foot (xfoot, 36 um nfet), and an nfet clamp (xclamp, 4 um) holds the gate at vss. The bias resistor then pulls stage 1 down to the gate, so stage 2 rests at vdd, stage 3 at vss and the quad gates at vdd, while the LO keeps swinging at the coupling capacitor. This note records the two tries of a series switch in the bias resistor, which failed, and the first header and foot sizing, which missed the edge limit.
+With enable low the LO buffer cuts stage 1 of each chain from both rails with a header (xhead, 200 um pfet at L = 0.18) and a foot (xfoot, 36 um nfet), and an nfet clamp (xclamp, 8 um) holds the gate at vss. The bias resistor then pulls stage 1 down to the gate, so stage 2 rests at vdd, stage 3 at vss and the quad gates at vdd, while the LO keeps swinging at the coupling capacitor. This note records the two tries of a series switch in the bias resistor, which failed, and the first header and foot sizing, which slowed the edges by more than the buffer was allowed to lose (3 ps of its 20-80 % rise and fall at any case below, against the buffer without a power-down).
 
 ## How the figures were measured
 
@@ -44,21 +44,13 @@ The off current of the first try is set by its rest state, not by the switch. Wi
 
 ## First header and foot sizing
 
-With a 100 um header, an 18 um foot and an 8 um clamp, every off-state figure was met, but the rise at the quad gates at ss_cold with the LO 1 dB low was 3.09 ps slower than the reference (34.53 against 31.44 ps), over the 3 ps allowed. Widening the foot alone to 36 um moved the duty cycle to 53.8 %, because stage 1's trip point follows the ratio of header to foot resistance. Doubling both (200 um and 36 um) and halving the clamp to 4 um brought the rise to 32.64 ps.
+With a 100 um header, an 18 um foot and an 8 um clamp, every off-state figure was met, but the rise at the quad gates at ss_cold with the LO 1 dB low was 3.09 ps slower than the reference (34.53 against 31.44 ps), over those 3 ps. Widening the foot alone to 36 um moved the duty cycle to 53.8 %, because stage 1's trip point follows the ratio of header to foot resistance. Doubling both (200 um and 36 um) brought the rise to 33.41 ps with the 8 um clamp, and to 32.64 ps with a 4 um clamp (195 ohm). The 8 um clamp is kept, because it holds the gate through a sixth of the coupling capacitor's impedance rather than a third. The figures of the kept form are:
 
 | Case | Duty (%) | Rise (ps) | Fall (ps) |
 |---|---|---|---|
-| tt, 0 dBm | 50.37 | 23.45 | 21.93 |
-| ss_cold, 0 dBm | 50.87 | 30.43 | 26.35 |
-| ss_cold, 1 dB low | 50.53 | 32.64 | 27.79 |
-| ff_hot, 0 dBm | 49.97 | 22.05 | 20.72 |
+| tt, 0 dBm | 50.38 | 23.45 | 21.93 |
+| ss_cold, 0 dBm | 50.95 | 30.56 | 26.43 |
+| ss_cold, 1 dB low | 50.33 | 33.41 | 28.34 |
+| ff_hot, 0 dBm | 49.97 | 22.06 | 20.73 |
 
-The figures are those of the p line, and the n line agrees within 0.01 % and 0.01 ps.
-
-| Corner | Buffer off current (uA) | Mixer off current (uA) | Wake (ns) |
-|---|---|---|---|
-| tt | 0.004 | 0.004 | 1.65 |
-| ss_cold | 0.000 | 0.001 | 2.47 |
-| ff_hot | 1.56 | 1.56 | 1.65 |
-
-The wake time is counted in whole LO periods (0.41 ns). At ff_hot the off current is almost all xp3 (0.75 uA a chain), which is off with the full supply across it in the rest state. The header leaks 18 nA.
+The figures are those of the p line, and the n line agrees within 0.03 % and 0.01 ps. With enable low the off deck read 1.54 uA for the buffer and for the whole mixer at ff_hot, almost all of it in xp3 (about 0.75 uA a chain), which is off with the full supply across it in the rest state. The header leaks 18 nA. The wake deck read 2.47 ns at ss_cold, counted in whole LO periods (0.41 ns), and while disabled the gate stayed within 0.08 V of vss and stage 1 within 22 mV. The off current and wake-up at every corner come from the sign-off's off and wake benches (doc/power_down.md).
