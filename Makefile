@@ -4,7 +4,7 @@ SIGNOFF ?= signoff
 CONFIG := signoff/mixer.toml
 VVP := build/range_ctrl.vvp
 
-.PHONY: all rtl chain model two-tone power test measure signoff release preroll crossings curves layout layout-png clean logic reset-test flow
+.PHONY: all rtl chain model two-tone power wake-whole step-ac test measure signoff release preroll crossings curves layout layout-png clean logic reset-test flow
 
 all: rtl
 
@@ -30,6 +30,14 @@ two-tone: layout
 # supply power of each block at the typical corner, outside CI
 power: layout
 	$(SIGNOFF) sim benches/datasheet.toml power --corner tt --out build/power
+
+# one whole wake-up run at each corner, outside CI, recorded in doc/power_down.md
+wake-whole: layout
+	$(SIGNOFF) sim benches/wake_whole.toml wake_whole --corner tt,ss_cold,ff_hot -j 3 --out build/wake_whole
+
+# the range step over mismatch from the frozen quad's AC, outside CI, recorded in doc/signoff_cost.md
+step-ac: layout
+	$(SIGNOFF) sim benches/step_ac.toml step_ac --corner tt --samples 10 --out build/step_ac
 
 # measurement library tests
 measure:

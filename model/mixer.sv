@@ -23,8 +23,9 @@ module mixer_model #(
     parameter real SupplyPIm     = 0.0,
     parameter real SupplyNRe     = 0.0,
     parameter real SupplyNIm     = 0.0,
-    // time from the rise of enable to a settled IF, held at zero meanwhile
-    parameter real WakeUs        = 3.0
+    // Time from the rise of enable to a settled IF, held at zero meanwhile. The wake bench reads
+    // 2.37 us at ss_cold, its slowest corner (benches/wake.sp).
+    parameter real WakeUs        = 2.4
 ) (
     input  real  rf,
     input  real  lo,
