@@ -4,9 +4,9 @@ Whole chain conversion, high and low range
 * tones and timing
 .param f_lo=2.43e9 f_rf=2.44e9 f_if=10e6
 .param a_lo=0.447 a_rf=4.47m
-.param preroll_ns=720 settle_ns=720
+.param preroll_ns=720 settle_ns=720 tmax_ps=5
 .param t_high={preroll_ns*1n} t_change={t_high+100n} t_low={t_change+settle_ns*1n} t_stop={t_low+100n}
-.csparam t_high={t_high} t_low={t_low} t_stop={t_stop} f_if={f_if} f_rf={f_rf} supply_v={vdd}
+.csparam t_high={t_high} t_low={t_low} t_stop={t_stop} f_if={f_if} f_rf={f_rf} supply_v={vdd} tmax={tmax_ps*1p}
 
 * supply
 vsupply vdd 0 {vdd}
@@ -59,7 +59,7 @@ save v(xdut.xif.g_p) v(xdut.xif.vb_rf) v(xdut.xif.xpath.n0_p) v(xdut.xif.xpath.n
 save v(xdut.xif.xpath.xcore.cs_p) v(xdut.xif.xpath.xcore.cs_n) v(xdut.xif.xpath.xcore.out_p) v(xdut.xif.xpath.xcore.out_n)
 save v(xdut.xif.xpath.xfollow_p.inp) v(xdut.xif.xpath.xfollow_n.inp) v(settling) v(tap_high) v(tap_low)
 
-tran 5p $&t_stop 0 5p
+tran 5p $&t_stop 0 $&tmax
 
 * gate bias from the operating point
 let gate_offset = 1000*(v(xdut.xif.g_p)[0] - v(xdut.xif.vb_rf)[0])

@@ -2,8 +2,14 @@ Supply rejection, LO running, RF port terminated
 .include circuits/top.spice
 
 .param f_lo=2.43e9 f_ripple=10e6 a_lo=0.447 a_ripple=20m ripple_on=1
-.param preroll_ns=250
-.csparam f_ripple={f_ripple} a_ripple={a_ripple} t_window={preroll_ns*1n} t_stop={preroll_ns*1n+100n}
+* Both runs start from the state that the LO sets up. A 20 ns run with the LO alone finds the ladder's
+* level, which then sets the coupling capacitors through .ic. The ripple's share is read over two ripple
+* periods from preroll_ns with the 1, 2, 1 weighting, which held within 0.01 dB for starts from 30 to 200 ns
+* (doc/signoff_cost.md). The maximum step is 10 ps, which moved the rejection by 0.09 dB at most against
+* 5 ps at tt and ss_cold, inside the 0.2 dB allowed for it; 20 ps moved it by 2 dB.
+.param preroll_ns=30 tmax_ps=10 n0_p_start={vdd - 0.25} n0_n_start={vdd - 0.25}
+.csparam f_lo={f_lo} f_ripple={f_ripple} a_ripple={a_ripple} tmax={tmax_ps*1p}
+.csparam t_pre=20n t_window={preroll_ns*1n} t_stop={preroll_ns*1n+200n}
 
 * supply with 20 mV of 10 MHz ripple
 vsupply vdd 0 dc {vdd} sin({vdd} {a_ripple*ripple_on} {f_ripple})
@@ -29,33 +35,45 @@ xdut rf_p rf_n lo_p lo_n tap_high tap_low if_p if_n enable vdd 0 mixer_top
 cadc_p if_p 0 1p
 cadc_n if_n 0 1p
 
+* ladder level with the LO running
+.ic v(xdut.xif.xpath.n0_p)={n0_p_start} v(xdut.xif.xpath.n0_n)={n0_n_start}
+
 .control
 set num_threads=1
-set measure = 1
-save v(if_p) v(if_n)
+save v(if_p) v(if_n) v(xdut.xif.xpath.n0_p) v(xdut.xif.xpath.n0_n)
 
-* run with ripple, keep the last 100 ns
-tran 5p $&t_stop 0 5p
+* find the ladder level with the LO alone
+alterparam ripple_on=0
+reset
+tran 5p $&t_pre 0 $&tmax
+let t_from = t_pre - 12/f_lo
+meas tran n0_p_level avg v(xdut.xif.xpath.n0_p) from=$&t_from to=$&t_pre
+meas tran n0_n_level avg v(xdut.xif.xpath.n0_n) from=$&t_from to=$&t_pre
+alterparam n0_p_start=$&n0_p_level
+alterparam n0_n_start=$&n0_n_level
+
+* run with ripple
+alterparam ripple_on=1
+reset
+tran 5p $&t_stop 0 $&tmax
 linearize v(if_p) v(if_n)
-let grid = time[1] - time[0]
-let first = floor(t_window/grid + 0.5)
-let span = floor(100n/grid + 0.5)
-let with_ripple = (v(if_p) - v(if_n))[first, first + span]
+let with_ripple = v(if_p) - v(if_n)
 set ripple_plot = $curplot
 
 * run again without ripple; the same mismatch sample is kept
 alterparam ripple_on=0
 reset
-tran 5p $&t_stop 0 5p
+tran 5p $&t_stop 0 $&tmax
 linearize v(if_p) v(if_n)
 let grid = time[1] - time[0]
 let first = floor(t_window/grid + 0.5)
-let span = floor(100n/grid + 0.5)
+let span = floor(200n/grid + 0.5)
 
 * take the ripple's share from the difference
 let dft_time = time[first, first + span]
-let dft_in = {$ripple_plot}.with_ripple - (v(if_p) - v(if_n))[first, first + span]
+let dft_in = {$ripple_plot}.with_ripple[first, first + span] - (v(if_p) - v(if_n))[first, first + span]
 let dft_freq = f_ripple
+set measure = 6
 .include benches/lib/measure.inc
 let rejection = 20*log10(a_ripple/dft_amp)
 let residue = 1e6*dft_amp

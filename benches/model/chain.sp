@@ -1,12 +1,17 @@
-Chain transient with the taps held by the bench, both ranges
+Chain transient from the LO-running state, taps held, one range a run
 .include circuits/top.spice
 
-* tones and timing
-* Each window opens five coupling time constants after the LO starts or the taps change.
+* Each range starts from the state that the LO sets up. A 20 ns run with the LO alone finds the ladder's
+* level, which then sets the coupling capacitors through .ic, so only the tone's own start remains. The
+* gain is read over two IF periods from 30 ns after the tone starts with the 1, 2, 1 weighting, which
+* agreed within 0.01 dB with the 1.22 us run that started from the operating point (doc/signoff_cost.md).
+* The maximum step is 7 ps, the largest tried that moved each gain by less than 0.02 dB against 5 ps at
+* tt and ss_cold (0.013 dB at ss_cold); 10 ps moved the high-range gain by 0.05 dB at ss_cold.
 .param f_lo=2.43e9 f_rf=2.44e9 f_if=10e6
 .param a_lo=0.447 a_rf=4.47m
-.param t_high=500n t_change=600n t_low=1120n t_stop=1220n
-.csparam t_high={t_high} t_low={t_low} t_stop={t_stop} f_if={f_if} f_rf={f_rf}
+.param high=1 rf_on=0 n0_p_start={vdd - 0.25} n0_n_start={vdd - 0.25}
+.param t_pre=20n t_window=30n t_stop={t_window + 200n} tmax_ps=7
+.csparam tmax={tmax_ps*1p} f_lo={f_lo} f_rf={f_rf} f_if={f_if} t_pre={t_pre} t_window={t_window} t_stop={t_stop}
 
 vsupply vdd 0 {vdd}
 
@@ -14,8 +19,8 @@ vsupply vdd 0 {vdd}
 ren vdd enable 100
 
 * RF port, -40 dBm available, 50 ohm a side, grounded at DC
-vrf_p rf_src_p 0 dc 0 sin(0 {a_rf} {f_rf})
-vrf_n rf_src_n 0 dc 0 sin(0 {-a_rf} {f_rf})
+vrf_p rf_src_p 0 dc 0 sin(0 {a_rf*rf_on} {f_rf})
+vrf_n rf_src_n 0 dc 0 sin(0 {-a_rf*rf_on} {f_rf})
 rrf_p rf_src_p rf_p 50
 rrf_n rf_src_n rf_n 50
 
@@ -25,56 +30,64 @@ vlo_n lo_src_n 0 dc 0 sin(0 {-a_lo} {f_lo})
 rlo_p lo_src_p lo_p 50
 rlo_n lo_src_n lo_n 50
 
-* taps: the low tap turns on one 50 MHz cycle before the high tap turns off, as range_ctrl does
-vtap_h tap_high 0 pwl(0 {vdd} 620n {vdd} 620.1n 0)
-vtap_l tap_low 0 pwl(0 0 600n 0 600.1n {vdd})
+* taps held by the bench
+vtap_h tap_high 0 {vdd*high}
+vtap_l tap_low 0 {vdd*(1 - high)}
 
 * mixer and ADC load
 xdut rf_p rf_n lo_p lo_n tap_high tap_low if_p if_n enable vdd 0 mixer_top
 cadc_p if_p 0 1p
 cadc_n if_n 0 1p
 
+* ladder level with the LO running
+.ic v(xdut.xif.xpath.n0_p)={n0_p_start} v(xdut.xif.xpath.n0_n)={n0_n_start}
+
 * integrate by Gear's method, as the chain bench does
 .options method=gear
 
 .control
 set num_threads=1
-set measure = 1
-save v(rf_p) v(rf_n) v(if_p) v(if_n)
-tran 5p $&t_stop 0 5p
+save v(rf_p) v(rf_n) v(if_p) v(if_n) v(xdut.xif.xpath.n0_p) v(xdut.xif.xpath.n0_n)
 
-* conversion gain in each window: IF at 10 MHz over the port voltage at 2.44 GHz
-linearize v(rf_p) v(rf_n) v(if_p) v(if_n)
-let grid = time[1] - time[0]
-let first_high = floor(t_high/grid + 0.5)
-let first_low = floor(t_low/grid + 0.5)
-let span = floor(100n/grid + 0.5)
+foreach range 1 0
+  * find the ladder level with the LO alone
+  alterparam high=$range
+  alterparam rf_on=0
+  reset
+  tran 5p $&t_pre 0 $&tmax
+  let t_from = t_pre - 12/f_lo
+  meas tran n0_p_level avg v(xdut.xif.xpath.n0_p) from=$&t_from to=$&t_pre
+  meas tran n0_n_level avg v(xdut.xif.xpath.n0_n) from=$&t_from to=$&t_pre
 
-let dft_time = time[first_high, first_high + span]
-let dft_in = (v(if_p) - v(if_n))[first_high, first_high + span]
-let dft_freq = f_if
-.include benches/lib/measure.inc
-let if_high = dft_amp
-let dft_in = (v(rf_p) - v(rf_n))[first_high, first_high + span]
-let dft_freq = f_rf
-.include benches/lib/measure.inc
-let rf_high = dft_amp
+  * start from it with the tone on
+  alterparam n0_p_start=$&n0_p_level
+  alterparam n0_n_start=$&n0_n_level
+  alterparam rf_on=1
+  reset
+  tran 5p $&t_stop 0 $&tmax
 
-let dft_time = time[first_low, first_low + span]
-let dft_in = (v(if_p) - v(if_n))[first_low, first_low + span]
-let dft_freq = f_if
-.include benches/lib/measure.inc
-let if_low = dft_amp
-let dft_in = (v(rf_p) - v(rf_n))[first_low, first_low + span]
-let dft_freq = f_rf
-.include benches/lib/measure.inc
-let rf_low = dft_amp
+  * conversion gain: IF at 10 MHz over the port voltage at 2.44 GHz
+  linearize v(rf_p) v(rf_n) v(if_p) v(if_n)
+  let grid = time[1] - time[0]
+  let first = floor(t_window/grid + 0.5)
+  let span = floor(200n/grid + 0.5)
+  let dft_time = time[first, first + span]
+  let dft_in = (v(if_p) - v(if_n))[first, first + span]
+  let dft_freq = f_if
+  set measure = 6
+  .include benches/lib/measure.inc
+  let if_amp = dft_amp
+  let dft_in = (v(rf_p) - v(rf_n))[first, first + span]
+  let dft_freq = f_rf
+  set measure = 1
+  .include benches/lib/measure.inc
+  let gain = 20*log10(if_amp/dft_amp)
+  set gain_$range = $&gain
+end
 
-let gain_high = 20*log10(if_high/rf_high)
-let gain_low = 20*log10(if_low/rf_low)
-echo "chain_gain_high_db = $&gain_high"
-let step_db = gain_high - gain_low
-echo "chain_gain_low_db = $&gain_low"
+echo "chain_gain_high_db = $gain_1"
+echo "chain_gain_low_db = $gain_0"
+let step_db = $gain_1 - $gain_0
 echo "range_step_db = $&step_db"
 .endc
 .end
