@@ -4,7 +4,10 @@ Whole chain conversion, high and low range
 * tones and timing
 .param f_lo=2.43e9 f_rf=2.44e9 f_if=10e6
 .param a_lo=0.447 a_rf=4.47m
-.param preroll_ns=720 settle_ns=720 tmax_ps=5
+* The windows follow the range control's two 32-cycle counts, so this run keeps its length. The maximum step
+* is 7 ps, which moved each gain by 0.01 dB at most against 5 ps at tt and ss_cold. It saved only 2 to 4 %
+* of this run's time, against about 25 % on the step bench.
+.param preroll_ns=720 settle_ns=720 tmax_ps=7
 .param t_high={preroll_ns*1n} t_change={t_high+100n} t_low={t_change+settle_ns*1n} t_stop={t_low+100n}
 .csparam t_high={t_high} t_low={t_low} t_stop={t_stop} f_if={f_if} f_rf={f_rf} supply_v={vdd} tmax={tmax_ps*1p}
 

@@ -374,3 +374,76 @@ run.
      - covered. 0 of 1515 checks failed, no unknown output, worst slack 0.085 ns (hold, fast
        corner), no violation. Both faults are caught.
 
+
+Fifth review
+------------
+
+Rows P1 to P5 come from the review of the plan for the power-down mode, the cheaper sign-off and the
+I/Q pair. P2 and P5 belong to later releases and stay open here. Figures are from ``signoff sim`` runs
+of this release's benches (mixer_core extracted, the other cells from their schematics) unless a row
+names another run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 26 22 10
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Status
+   * - P1
+     - Off state at ff_hot with the LO running. With every LO stage at a rail, stage 1's 10 kohm
+       bias resistor would carry 0.23 mA a chain. In the bias block, pbias pulled to vdd leaves
+       the gm reference's node y on its 12 pF, so xpo goes on driving the vb_rf diode, and a
+       start-up injector disabled at su alone keeps xsu1 on against pbias's off switch.
+     - high
+     - Stage 1 of each LO chain cut from both rails by a header and a foot, with its gate clamped
+       to vss through about 100 ohm (doc/failures/lo_buffer_off_state.md records the two series
+       switches tried in the bias resistor and why they failed at ss_cold). y pulled to vdd,
+       xsu1 turned off at its gate and su held low, and off switches on every other loop node.
+     - off bench at every corner, row off_current (at most 10 uA), and the planted fault
+       bias_off_switch_missing, which must fail it (doc/power_down.md).
+     - covered. 0.004, 0.0002 and 1.54 uA at tt, ss_cold and ff_hot.
+   * - P2
+     - I/Q LO at ss_cold. A two-stage polyphase filter loses 3 to 7 dB, and the single buffer's
+       duty cycle already fell to 45 % with the LO 1 dB low.
+     - high
+     - Planned for the I/Q release: a single-chain LO sweep at ss_cold to set the filter's
+       allowed loss, and a further gain stage where needed.
+     - not yet built
+     - open
+   * - P3
+     - CI time. The third release's sign-off took about 245 thread-minutes and 2095 s of wall
+       time on a clean clone with 8 cores, which left no room for new rows.
+     - high
+     - The long transients (step, supply, compression and the model bench's chain) start from
+       the LO-running state through a 20 ns pre-run and an .ic, and read two IF periods with a
+       1, 2, 1 weighting from 30 ns. Each deck takes the largest maximum step tried at which its
+       figures moved by less than 0.02 dB (0.2 dB for the rejection) at tt and ss_cold. The
+       wake-up row is split into a block bench and a chain run from an .ic.
+     - every changed bench compared with its old form at tt, and the per-job thread time of the
+       clean-clone CI run (doc/signoff_cost.md).
+     - covered
+   * - P4
+     - A low pulse on enable shorter than a clock cycle collapses the bias but would never be
+       sampled by a two-flop synchroniser, and a wake count sized to the bias start-up alone
+       would drop settling before the coupling has settled.
+     - medium
+     - enable clears its synchroniser and sets settling without a clock, and settling is held
+       for 160 cycles (3.2 us at 50 MHz) from the synchronised rise, against a wake-up of at
+       most 2.37 us (ss_cold).
+     - logic testbench cases: enable pulses shorter than a cycle, enable low during a range
+       change, enable low during reset, settling held for the wake count, settling raised with
+       no clock, and never both taps off. The model bench checks that settling stays high while
+       the model holds its IF after a wake.
+     - covered
+   * - P5
+     - Drawn lo_buffer. Dropping every wire estimate of a drawn cell would remove the 30 fF LO
+       lines between the buffer and the quad.
+     - medium
+     - Planned for the fifth release: only estimates of wiring inside a drawn cell leave the
+       netlists.
+     - not yet built
+     - open
