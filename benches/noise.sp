@@ -179,7 +179,7 @@ foreach letter a b
     let match = 0
     foreach side p n
       let match = match + onoise_r.{$copy}.xmatch.xside_{$side}.rcoil^2
-      let match = match + onoise_r.{$copy}.xmatch.xside_{$side}.xrp.rbody^2 + onoise_r.{$copy}.xmatch.xside_{$side}.xrp.rhead^2
+      let match = match + onoise_r.{$copy}.xmatch.xside_{$side}.xrp.x0.rbody^2 + onoise_r.{$copy}.xmatch.xside_{$side}.xrp.x0.rhead^2
     end
 
     * sum the core devices behind the quad

@@ -46,6 +46,9 @@ module mixer_model #(
   localparam real PoleHigh = 2.0 * Pi * PoleHighMhz * 1.0e6;
   localparam real PoleLow = 2.0 * Pi * PoleLowMhz * 1.0e6;
 
+  // IF level below which the filters count as at rest
+  localparam real RestLevel = 1.0e-12;
+
   // cubic's turning point, beyond which it would bend back
   localparam real GateLimit = (Gm3 < 0.0) ? $sqrt(Gm / (-3.0 * Gm3)) : 1.0e3;
 
@@ -144,7 +147,18 @@ module mixer_model #(
       if_p = signal_p;
       if_n = signal_n;
 
-      #(StepNs);
+      // Wait for an input to move once the RF is zero and the filters are at rest, so that a
+      // bench that holds the tone off does not pay for every step. The next evaluation keeps
+      // the grid of half steps from time 0.
+      if (rf == 0.0 && ladder_last == 0.0 && vdd == supply_last && pole_last < RestLevel &&
+          pole_last > -RestLevel && coupled < RestLevel && coupled > -RestLevel) begin
+        pole_last = 0.0;
+        coupled = 0.0;
+        @(rf or lo or vdd or tap_high or tap_low or enable);
+        #(StepNs * ($floor($realtime / StepNs - 0.5) + 1.5) - $realtime);
+      end else begin
+        #(StepNs);
+      end
     end
   end
 
