@@ -2,12 +2,14 @@ Supply rejection, LO running, RF port terminated
 .include circuits/top.spice
 
 .param f_lo=2.43e9 f_ripple=10e6 a_lo=0.447 a_ripple=20m ripple_on=1
-* Both runs start from the state that the LO sets up. A 20 ns run with the LO alone finds the ladder's
-* level, which then sets the coupling capacitors through .ic. The ripple's share is read over two ripple
-* periods from preroll_ns with the 1, 2, 1 weighting, which held within 0.01 dB for starts from 30 to 200 ns
-* (doc/signoff_cost.md). The maximum step is 10 ps, which moved the rejection by 0.09 dB at most against
+* The run starts from the state that the LO sets up. A 20 ns run with the LO alone finds the ladder's level,
+* which then sets the coupling capacitors through .ic. The ripple's share is read over two ripple periods
+* from preroll_ns with the 1, 2, 1 weighting, which also rejects the IF's offset and its remaining slow
+* settling, so no second run without ripple is needed. From 100 ns it agreed within 0.09 dB with the old
+* 0.7 us form on each of the 10 mismatch samples at tt, and from 30 ns only within 0.23 dB
+* (doc/signoff_cost.md). The maximum step is 10 ps, which moved the rejection by 0.11 dB at most against
 * 5 ps at tt and ss_cold, inside the 0.2 dB allowed for it; 20 ps moved it by 2 dB.
-.param preroll_ns=30 tmax_ps=10 n0_p_start={vdd - 0.25} n0_n_start={vdd - 0.25}
+.param preroll_ns=100 tmax_ps=10 n0_p_start={vdd - 0.25} n0_n_start={vdd - 0.25}
 .csparam f_lo={f_lo} f_ripple={f_ripple} a_ripple={a_ripple} tmax={tmax_ps*1p}
 .csparam t_pre=20n t_window={preroll_ns*1n} t_stop={preroll_ns*1n+200n}
 
@@ -57,21 +59,13 @@ alterparam ripple_on=1
 reset
 tran 5p $&t_stop 0 $&tmax
 linearize v(if_p) v(if_n)
-let with_ripple = v(if_p) - v(if_n)
-set ripple_plot = $curplot
-
-* run again without ripple; the same mismatch sample is kept
-alterparam ripple_on=0
-reset
-tran 5p $&t_stop 0 $&tmax
-linearize v(if_p) v(if_n)
 let grid = time[1] - time[0]
 let first = floor(t_window/grid + 0.5)
 let span = floor(200n/grid + 0.5)
 
-* take the ripple's share from the difference
+* ripple's share of the IF
 let dft_time = time[first, first + span]
-let dft_in = {$ripple_plot}.with_ripple[first, first + span] - (v(if_p) - v(if_n))[first, first + span]
+let dft_in = (v(if_p) - v(if_n))[first, first + span]
 let dft_freq = f_ripple
 set measure = 6
 .include benches/lib/measure.inc
