@@ -420,12 +420,17 @@ names another run.
      - high
      - The long transients (step, supply, compression and the model bench's chain) start from
        the LO-running state through a 20 ns pre-run and an .ic, and read two IF periods with a
-       1, 2, 1 weighting from 30 ns. Each deck takes the largest maximum step tried at which its
-       figures moved by less than 0.02 dB (0.2 dB for the rejection) at tt and ss_cold. The
-       wake-up row is split into a block bench and a chain run from an .ic.
+       1, 2, 1 weighting from 30 ns (the supply bench from 100 ns). Each deck takes the largest
+       maximum step tried at which its figures moved by less than 0.02 dB (0.2 dB for the
+       rejection) at tt and ss_cold. The model waits while its input is at rest, which cut the
+       logic testbench from about 220 to 10 s. The wake-up row is split into a block bench and a
+       chain run from an .ic. The chain keeps its length and its co-simulated range control, and
+       its time-out is 60 minutes (doc/failures/chain_time_out.md).
      - every changed bench compared with its old form at tt, and the per-job thread time of the
-       clean-clone CI run (doc/signoff_cost.md).
-     - covered
+       clean-clone CI runs (doc/signoff_cost.md).
+     - covered on the earlier host, where the first clean-clone CI run of this release took
+       1195 s. Open on a host about twice as slow, where ``make test`` took 3079 s (ci_time
+       in signoff/pending).
    * - P4
      - A low pulse on enable shorter than a clock cycle collapses the bias but would never be
        sampled by a two-flop synchroniser, and a wake count sized to the bias start-up alone

@@ -7,7 +7,7 @@ rf_p/rf_n --> rf_match --> transconductor --> quad --> tap switches --> R-2R lad
  (100 ohm)    (coil, DC     (+ bleeders)       ^           ^             (to vdd)       (AC-coupled)   (1 pF each)
               block, R_p)                      |           |
 lo_p/lo_n --> lo_buffer -----------------------+           |
-sel_high, sel_low, clk, rst_n --> range_ctrl --------------+--> settling
+sel_high, sel_low, clk, rst_n, enable --> range_ctrl ------+--> settling
                                               bias --> vb_rf, vb_bleed, ib_p, ib_n, vcm
 ```
 
@@ -15,53 +15,53 @@ sel_high, sel_low, clk, rst_n --> range_ctrl --------------+--> settling
 
 ![The drawn mixer_core: the two ladders' units interleaved in one row at the top, the tap switches and drivers beside them, the quad below, and the transconductor with its bleeders at the bottom](doc/layout.png)
 
-The figures below come from one run of `make release` (`signoff run --release` on signoff/core.toml, then on signoff/mixer.toml with signoff/crossing.toml beside it), on 2026-12-25 from 06:11 to 06:52 UTC, in ngspice 45 at the corners tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, high R and C) and ff_hot (ff, 1.98 V, 85 C, low R and C). In that run every bench simulates mixer_core as extracted from its drawn layout by Magic, with the wiring's capacitance (parasitics "c", no wire resistance), and every other cell (rf_match, lo_buffer, followers, bias) from its schematic with the estimated wire loads of circuits/top.spice. The Source column says which. A row that misses is listed in signoff/pending. doc/datasheet.md carries the same figures with the curves, the model's parameters and the power of each block.
+The figures below come from the clean-clone CI run of this release: `bash .ci/run` on a clone of commit 1a1b372, on 2026-12-25 from 15:22 UTC, on 8 cores, with make power and make two-tone, one thread each, running beside it for part of the time. Its `make test` runs `signoff run signoff/core.toml`, then `signoff run signoff/mixer.toml` with signoff/crossing.toml beside it, in ngspice 45 at the corners tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, high R and C) and ff_hot (ff, 1.98 V, 85 C, low R and C). In that run every bench simulates mixer_core as extracted from its drawn layout by Magic, with the wiring's capacitance (parasitics "c", no wire resistance), and every other cell (rf_match, lo_buffer, followers, bias) from its schematic with the estimated wire loads of circuits/top.spice. The Source column says which. A row that misses is listed in signoff/pending. doc/datasheet.md carries the same figures with the curves, the model's parameters and the power of each block.
 
-Verdicts of that run: SIGNOFF PASS for core and crossing, and SIGNOFF OPEN for mixer, whose only failing row is the project's low_range_compression, which three recorded attempts show out of reach. `make release` exited 0.
+Verdicts of that run: SIGNOFF PASS for core and crossing, and SIGNOFF OPEN for mixer, whose only failing row is the project's low_range_compression, which three recorded attempts show out of reach. `make test` took 3079 s of wall time on that host; the time varies from machine to machine (doc/signoff_cost.md).
 
 | Row | Limit | tt | ss_cold | ff_hot | Source | Status |
 |---|---|---|---|---|---|---|
-| Conversion gain, high range (chain.gain_high_db) | at least 12 dB | 15.81 | 16.81 | 14.43 | extracted core | met |
+| Conversion gain, high range (chain.gain_high_db) | at least 12 dB | 15.80 | 16.81 | 14.43 | extracted core | met |
 | Range step, high to low (chain.range_step_db) | 11.5 to 12.5 dB | 11.85 | 11.80 | 11.79 | extracted core | met |
-| Range step over 10 mismatch samples at tt (range_step_mismatch, own row) | 11.5 to 12.5 dB | 11.80 to 11.91 | | | extracted core | met |
+| Range step over 10 mismatch samples at tt, taps held by the bench (range_step_mismatch, own row) | 11.5 to 12.5 dB | 11.79 to 11.92 | | | extracted core | met |
 | Range step of the drawn core alone (core.range_step_db, core_range_step) | 11.5 to 12.5 dB | 11.94 | 11.95 | 11.85 | extracted core | met |
 | IF frequency (chain.if_freq_mhz) | 9.9 to 10.1 MHz | 10.00 | 10.00 | 10.00 | extracted core | met |
 | Power, LO running (chain.power_mw) | at most 16 mW at tt | 10.77 | | | extracted core | met |
 | Supply rejection, worst of 10 mismatch samples (supply.psrr_db) | at least 30 dB | 50.4 | | | extracted core | met |
-| S11 at 2.44 GHz (s11.s11_db) | at most -6 dB | -30.1 | -18.9 | -22.9 | extracted core | met |
+| S11 at 2.44 GHz (s11.s11_db) | at most -6 dB | -30.0 | -18.9 | -22.9 | extracted core | met |
 | IF -3 dB bandwidth, high range (ifbw.bw_high_mhz) | at least 30 MHz | 136.9 | 109.7 | 173.5 | extracted core | met |
 | Follower phase margin, each side (stability.pm_pos_deg, pm_neg_deg) | at least 50 deg | 75.5 | 84.4 | 68.4 | extracted core | met |
 | vcm buffer phase margin (stability.pm_vcm_deg) | at least 50 deg | 105.7 | 104.4 | 105.9 | extracted core | met |
 | Bias loops, worst phase margin (stability.pm_bias_deg) | at least 50 deg | 68.3 | 71.6 | 66.1 | extracted core | met |
-| Bias start-up after 1 and 100 us ramps, latest of every bias output (startup.settle_us) | at most 5 us | 1.09 | 2.06 | 0.56 | extracted core | met |
-| Model gain against the chain transient, high range (model.gain_error_db) | at most 1 dB | 0.29 | 0.11 | 0.35 | model and extracted core | met |
-| Model conversion gain, high range (model.gain_high_db) | | 16.11 | 16.92 | 14.79 | model | |
-| Model conversion gain, low range (model.gain_low_db) | | 4.17 | 4.97 | 2.94 | model | |
-| Model gain against the chain, low range (model.gain_error_low_db) | | 0.20 | 0.05 | 0.29 | model and extracted core | |
+| Bias start-up after 1 and 100 us ramps, latest of every bias output (startup.settle_us) | at most 5 us | 1.09 | 2.06 | 0.57 | extracted core | met |
+| Supply current with enable low and the LO running (off.off_current_ua, own row) | at most 10 uA | 0.004 | 0.0002 | 1.54 | extracted core | met |
+| Wake-up, enable rising to the IF within 0.5 dB of its settled gain (wake.wake_us, own row) | at most 5 us | 1.52 | 2.37 | 0.99 | extracted core | met |
+| Model gain against the chain transient, high range (model.gain_error_db) | at most 1 dB | 0.30 | 0.12 | 0.37 | model and extracted core | met |
+| Model conversion gain, high range (model.gain_high_db) | | 16.11 | 16.93 | 14.80 | model | |
+| Model conversion gain, low range (model.gain_low_db) | | 4.18 | 4.97 | 2.95 | model | |
+| Model gain against the chain, low range (model.gain_error_low_db) | | 0.21 | 0.03 | 0.31 | model and extracted core | |
 | IIP3, from the model (model.iip3_dbm, stretch) | at least -15 dBm | -3.1 | -5.0 | -3.9 | model | met |
-| DSB noise figure, estimate (noise.nf_dsb_db, stretch) | at most 15 dB | 12.7 | 11.2 | 14.2 | extracted core | met |
+| DSB noise figure, estimate (noise.nf_dsb_db, stretch) | at most 15 dB | 12.5 | 11.2 | 14.0 | extracted core | met |
 | Low-range compression at -15 dBm (compress.compression_low_db, own row) | at most 1 dB | 0.52 | 1.11 | 0.79 | extracted core | missed at ss_cold, out of reach |
-| Range control testbench, failed checks (logic.failures) | 0 | 0 of 1515 | | | RTL in Icarus | met |
+| Range control testbench, failed checks (logic.failures) | 0 | 0 of 22726 | | | RTL in Icarus | met |
 | Range control reset test, unknown outputs (logic.unknown_outputs) | 0 | 0 | | | RTL in Icarus | met |
-| Setup slack at the slow and fast corners, 5 % derate (flow.setup_slack_slow_ns, _fast_ns) | at least 0 ns | 4.38, 4.81 | | | routed range_ctrl | met |
-| Hold slack at the slow and fast corners, 5 % derate (flow.hold_slack_slow_ns, _fast_ns) | at least 0 ns | 0.148, 0.085 | | | routed range_ctrl | met |
+| Setup slack at the slow and fast corners, 5 % derate (flow.setup_slack_slow_ns, _fast_ns) | at least 0 ns | 4.38, 4.80 | | | routed range_ctrl | met |
+| Hold slack at the slow and fast corners, 5 % derate (flow.hold_slack_slow_ns, _fast_ns) | at least 0 ns | 0.256, 0.108 | | | routed range_ctrl | met |
 | Routing and antenna violations (flow.route_violations) | 0 | 0 | | | routed range_ctrl | met |
 
-The model bench prints each part of the model beside the block figure that it came from (doc/datasheet.md, Model). The product of the block parameters reads 0.30, 0.12 and 0.36 dB above the chain transient at tt, ss_cold and ff_hot. On transistors, one two-tone run at tt (`signoff sim benches/datasheet.toml two_tone --corner tt`, the command of `make two-tone`, 2026-12-25, extracted core) gives an IIP3 of -2.3 dBm against the model's -3.1 dBm. The logic and flow rows have no corners, because the testbench and reset test are RTL simulations and the flow runs its own sky130hd library corners (ss_100C_1v60 and ff_n40C_1v95).
+The model bench prints each part of the model beside the block figure that it came from (doc/datasheet.md, Model). The product of the block parameters reads 0.30, 0.12 and 0.37 dB above the model bench's own chain transient at tt, ss_cold and ff_hot. On transistors, one two-tone run at tt (`signoff sim benches/datasheet.toml two_tone --corner tt`, the command of `make two-tone`, 2026-12-25 from 15:49 UTC, extracted core, on this release's circuits) gives an IIP3 of -2.3 dBm against the model's -3.1 dBm. The logic and flow rows have no corners, because the testbench and reset test are RTL simulations and the flow runs its own sky130hd library corners (ss_100C_1v60 and ff_n40C_1v95). The off-current and wake-up rows are the project's own for the power-down pin; doc/power_down.md splits them by block and records one whole wake-up run a corner beside them.
 
-The drawn core measures 7502 um² and carries 431 fF of extracted wiring capacitance; it passes DRC and LVS against circuits/core.spice in the same run, and the planted layout fault (tests/faults/layout_wrong_unit.patch, one ladder unit wired to the wrong node) fails LVS. The planted circuit faults no_startup (bias start-up devices removed) and no_miller_cap (follower compensation capacitor left out, which moves the model's upper IF pole from 134 to 595 MHz and the followers' phase margin from 75.5 to -17 deg at tt, in a model bench block run and a stability run of a patched copy) fail the startup and stability rows, and the planted logic fault logic_break_before_make fails the logic testbench (568 failed checks). Power at ss_cold and ff_hot is 7.4 and 15.9 mW, and the limit applies at tt only.
+The drawn core measures 7502 um² and carries 431 fF of extracted wiring capacitance; it passes DRC and LVS against circuits/core.spice in the same run, and the planted layout fault (tests/faults/layout_wrong_unit.patch, one ladder unit wired to the wrong node) fails LVS. In the same run the planted circuit faults fail their rows on patched copies: no_startup (bias start-up devices removed) leaves the bias unsettled at the end of the 20 us start-up run, no_miller_cap (follower compensation capacitor left out) moves the followers' phase margin to -12.8 to -21.6 deg, and bias_off_switch_missing (the gm reference's pull-up on its loop node left out) lets 32.9 to 78.0 uA flow with enable low. The planted logic fault logic_break_before_make fails 772 of the testbench's 22894 checks. Power at ss_cold and ff_hot is 7.4 and 15.9 mW, and the limit applies at tt only.
 
-In CI (`bash .ci/run` on a clean clone of commit 86286e9, 8 cores, nothing else running, 2026-12-25) `make test` took 1434 s of wall time (1384 s on fd50f7c, which differs only in the model bench's unused diagnostics), with core and crossing SIGNOFF PASS and mixer SIGNOFF OPEN (only low_range_compression failing, out of reach). Its figures equal the release run's except for the two benches changed after it: the range step over the 10 mismatch samples on the step bench reads 11.81 to 11.91 dB, and the noise estimate with the frozen conversion gain 12.5, 11.2 and 14.0 dB. An earlier CI run of this work, before those two changes, took 2080 s.
-
-At the crossing ss, 1.62 V, 85 C, high R and C, signoff/crossing.toml holds the project's own rows for the chain with the extracted core: IF frequency 10.00 MHz, high-range gain 16.34 dB and range step 11.88 dB, all met (`signoff run signoff/crossing.toml --release` in the same run).
+At the crossing ss, 1.62 V, 85 C, high R and C, signoff/crossing.toml holds the project's own rows for the chain with the extracted core: IF frequency 10.00 MHz, high-range gain 16.33 dB and range step 11.88 dB, all met (`signoff run signoff/crossing.toml` in the same run).
 
 The high-range gain is set by a gm reference loop (circuits/gm_ref.spice), which holds the transconductor's gm at a fixed multiple of 1/R of the ladder's poly. Over the four crossings of process, supply, temperature and passives in doc/crossings.md (schematic, second release) it reads 14.24 to 17.25 dB, against 12.98 to 19.63 dB with the first release's beta multiplier.
 
 ### Mismatch
 
-The mismatch rows (psrr and range_step_mismatch) run 10 fixed-seed samples at tt with the kit's mismatch switch (MC_MM_SWITCH = 1) on. In these models that draws mismatch for every nfet_01v8 and pfet_01v8, for the body and the contact heads of every res_high_po unit (its Pelgrom term and end term), and for the MIM capacitors; the matching coil is an ideal inductor with its loss and has no draw. Over the 10 samples the range step reads 11.80 to 11.91 dB and the high-range gain 15.02 to 17.29 dB. The differential IF carries an untrimmed DC offset; its worst over the same 10 samples is 12.1 mV (chain.if_offset_mv, sample 4, high range). It has no limit.
+The mismatch rows (psrr and range_step_mismatch) run 10 fixed-seed samples at tt with the kit's mismatch switch (MC_MM_SWITCH = 1) on. In these models that draws mismatch for every nfet_01v8 and pfet_01v8, for the body and the contact heads of every res_high_po unit (its Pelgrom term and end term), and for the MIM capacitors; the matching coil is an ideal inductor with its loss and has no draw. Over the 10 samples the range step reads 11.79 to 11.92 dB and the high-range gain 15.02 to 17.28 dB. In the third release's run, which took the samples on the chain bench, the worst untrimmed DC offset of the differential IF was 12.1 mV (chain.if_offset_mv, sample 4, high range); the step bench does not print it, so this release has no figure for it. It has no limit.
 
-The release run measured range_step_mismatch on the chain bench, with the range control. It is now measured on the step bench (benches/model/chain.sp, taps held by the bench, 1.22 us against 1.64 us), to keep CI inside 30 minutes; the range control still drives the chain bench at every corner. Samples 1 and 2 read 11.879 and 11.821 dB on the step bench (`signoff sim signoff/mixer.toml step --corner tt --samples 2`), against 11.878 and 11.821 dB on the chain bench in the release run.
+range_step_mismatch is measured on the step bench (benches/model/chain.sp), the whole chain with its taps held by the bench, each range started from the state that the LO sets up and read over two IF periods (0.5 us of simulated time a sample). The range control still drives the chain bench at every corner. On the same 10 samples the third release's step deck and this one agree within 0.004 dB on every sample, and the frozen quad's AC reads 0.08 to 0.10 dB higher, so the row keeps the transient (doc/signoff_cost.md).
 
 ## Running it
 
@@ -81,7 +81,7 @@ make test
 
 `make model` runs the model bench at the typical corner, `make logic` the range control's self-checking testbench and reset test in Icarus, and `make flow` the range control through the stock OpenROAD flow.
 
-`make test` compiles the range control, runs the measurement library's and the noise combination's tests, draws the core with `make layout`, and then runs `signoff run signoff/core.toml`, and `signoff run signoff/mixer.toml` with `signoff run signoff/crossing.toml` beside it, and prints the sign-off runs' wall time. The mixer run holds the model bench, the range control's testbench and reset test, and its flow. signoff/crossing.toml holds the project's own rows for the chain at the crossing ss, 1.62 V, 85 C, high R and C, where the chain once stopped (doc/failures/chain.md). `make crossings` (outside CI) runs every block's shortest bench and the chain at four crossings of process, supply, temperature and passives, recorded in doc/crossings.md. `make layout-png` redraws doc/layout.png with `$PYTHON_EXE`. `make preroll` repeats the chain with a 1.5 us pre-roll and one supply sample with a 1.2 us pre-roll, and writes their agreement with the CI runs to doc/preroll.md. `make curves`, `make two-tone` and `make power` make the datasheet's curves, its transistor two-tone intercept and its power per block at tt, outside CI. `make release` runs `signoff run --release` on each configuration.
+`make test` compiles the range control, runs the measurement library's and the noise combination's tests, draws the core with `make layout`, and then runs `signoff run signoff/core.toml`, and `signoff run signoff/mixer.toml` with `signoff run signoff/crossing.toml` beside it, and prints the sign-off runs' wall time. The mixer run holds the model bench, the range control's testbench and reset test, and its flow. signoff/crossing.toml holds the project's own rows for the chain at the crossing ss, 1.62 V, 85 C, high R and C, where the chain once stopped (doc/failures/chain.md). `make crossings` (outside CI) runs every block's shortest bench and the chain at four crossings of process, supply, temperature and passives, recorded in doc/crossings.md. `make layout-png` redraws doc/layout.png with `$PYTHON_EXE`. `make preroll` repeats the chain with a 1.5 us pre-roll and one supply sample with a 1.2 us pre-roll, and writes their agreement with the CI runs to doc/preroll.md. `make curves`, `make two-tone` and `make power` make the datasheet's curves, its transistor two-tone intercept and its power per block at tt, outside CI. `make wake-whole` runs one whole wake-up, from enable rising to a settled IF, at each corner (doc/power_down.md), and `make step-ac` takes the range step over the 10 mismatch samples from the frozen quad's AC (doc/signoff_cost.md). `make release` runs `signoff run --release` on each configuration.
 
 ## Ports
 
@@ -92,7 +92,8 @@ make test
 | if_p, if_n | output | IF at vcm, each into a 1 pF ADC load |
 | sel_high, sel_low | input | range select, CMOS, asynchronous |
 | clk, rst_n | input | control clock (50 MHz at most) and asynchronous reset |
-| settling | output | high for 32 clock cycles after reset and after a range change |
+| enable | input | power-down, active high, CMOS, asynchronous; low turns every block off while the LO may keep running |
+| settling | output | high for 32 clock cycles after reset and after a range change, and from enable falling to 160 cycles after it rises |
 | vdd, vss | supply | 1.62 to 1.98 V |
 
 ## Operation
@@ -101,16 +102,18 @@ After reset the range control selects the high range. It synchronises the select
 
 A stopped LO leaves each LO chain at its trip point or at a rail, and the quad may then carry almost no current. After you restart the LO, apply a reset or write the range again before you use the IF.
 
+To power the mixer down, pull enable low. The LO may keep running. settling rises at once without a clock, the bias, the followers, the core and the LO buffer rest at the rails, and the range control keeps its range. To wake the mixer, raise enable and wait for settling to fall, which takes 160 clock cycles (3.2 us at 50 MHz) after the range control has synchronised the rise. The mixer itself is awake within 2.4 us at every corner. doc/power_down.md describes the off state, the wake-up and how both are measured.
+
 ## Blocks
 
 | Cell | File | Contents |
 |---|---|---|
 | rf_match | circuits/rf_match.spice | coil as L with its series loss (Q of 8), 8 pF DC block, MIM trim, R_p to vb_rf |
 | mixer_core | circuits/core.spice | transconductor with bleeders, quad, two ladders, four tap switches and their drivers |
-| lo_buffer | circuits/lo_buffer.spice | two self-biased inverter chains |
+| lo_buffer | circuits/lo_buffer.spice | two self-biased inverter chains, each with a header, a foot and a gate clamp that hold it at the rails while enable is low |
 | follower | circuits/follower.spice | n0 filter capacitor, C_c, R_b, two-stage Miller OTA in unity gain |
-| bias | circuits/bias.spice, circuits/gm_ref.spice | beta multiplier with start-up, gm reference loop for vb_rf, replica loop for vb_bleed, follower currents, buffered vcm |
-| range_ctrl | rtl/range_ctrl.sv | synchronisers, decoder, make-before-break, settling counter |
+| bias | circuits/bias.spice, circuits/gm_ref.spice | beta multiplier with start-up, gm reference loop for vb_rf, replica loop for vb_bleed, follower currents, buffered vcm, and the off switches of every loop |
+| range_ctrl | rtl/range_ctrl.sv | synchronisers, decoder, make-before-break, settling and wake counters |
 | mixer_top | circuits/top.spice | the cells above with estimated wire loads outside the drawn core |
 | mixer_core layout | layout/mixer_core.tcl | Magic script that places the kit's device generators and wires them; `make layout` writes build/layout/mixer_core.gds |
 | model | model/mixer.sv | real-number SystemVerilog model of the chain, with parameters from benches/model/run.py |

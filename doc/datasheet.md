@@ -9,11 +9,11 @@ rf_p/rf_n --> rf_match --> transconductor --> quad --> tap switches --> R-2R lad
  (100 ohm)    (coil, DC     (+ bleeders)       ^           ^             (to vdd)       (AC-coupled)   (1 pF each)
               block, R_p)                      |           |
 lo_p/lo_n --> lo_buffer -----------------------+           |
-sel_high, sel_low, clk, rst_n --> range_ctrl --------------+--> settling
+sel_high, sel_low, clk, rst_n, enable --> range_ctrl ------+--> settling
                                               bias --> vb_rf, vb_bleed, ib_p, ib_n, vcm
 ```
 
-The transconductor, quad, ladders and tap switches form mixer_core, which is drawn common-centroid and signed off from its extracted layout (7502 um² and 431 fF of wiring capacitance in the release run's extraction). The matching coil is off-chip and is modelled as an inductor with its series loss (Q of 8).
+The transconductor, quad, ladders and tap switches form mixer_core, which is drawn common-centroid and signed off from its extracted layout (7502 um² and 431 fF of wiring capacitance in the extraction of the CI run, see Characteristics). The matching coil is off-chip and is modelled as an inductor with its series loss (Q of 8).
 
 ## Pins
 
@@ -24,7 +24,8 @@ The transconductor, quad, ladders and tap switches form mixer_core, which is dra
 | if_p, if_n | output | IF at vcm, each into a 1 pF ADC load |
 | sel_high, sel_low | input | range select, CMOS, asynchronous |
 | clk, rst_n | input | control clock (50 MHz at most) and asynchronous reset, active low |
-| settling | output | high for 32 clock cycles after reset and after a range change |
+| enable | input | power-down, active high, CMOS, asynchronous; low turns every block off while the LO may keep running |
+| settling | output | high for 32 clock cycles after reset and after a range change, and from enable falling to 160 cycles after it rises |
 | vdd, vss | supply | 1.62 to 1.98 V |
 
 ## Operating conditions
@@ -51,46 +52,54 @@ After reset the high range is selected and settling is high. The select pins are
 | new tap on to old tap off | 1 clock cycle |
 | settling after reset or a change | exactly 32 rising edges of clk, restarted by a further change |
 | coupling time constant | 0.10 us at tt, 0.13 us at ss_cold, so 32 cycles at 50 MHz hold settling for five to six time constants |
+| enable falling to settling high | no clock needed (the enable synchroniser is cleared and the wake flag set directly) |
+| enable rising to settling low | 2 rising edges of clk (synchroniser), then 160 cycles (3.2 us at 50 MHz) |
+
+To power the mixer down, pull enable low. The LO may keep running. The bias block pulls every loop node to a rail and stops the follower currents, the core's gate bias and bleeders turn off so that the ladders rest at vdd, and each LO chain's first stage is cut from both rails with its gate clamped to vss, so every later stage rests at a rail. The range control keeps its range and raises settling at once. When enable rises, the start-up circuit restarts the bias from its zero-current state, and the mixer is awake within 2.4 us at every corner (Characteristics). settling falls 160 cycles after the synchronised rise, which covers the wake-up with margin, so you can use the IF as soon as settling is low. A low pulse on enable shorter than a clock cycle still raises settling for the whole count.
 
 The logic testbench (tests/logic/range_ctrl_tb.sv, `make logic`) checks each of these rows and that neither tap is ever off together with the other, with the model's IF stepping 12.04 dB between the ranges. If the LO is stopped and restarted, apply a reset or write the range again before you use the IF, because a stopped LO buffer rests at its trip point or at a rail and the quad then carries almost no current.
 
 ## Characteristics
 
-The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, high R and C) and ff_hot (ff, 1.98 V, 85 C, low R and C). Unless a row says otherwise, a figure comes from the release run (`make release`, 2026-12-25, 06:11 to 06:52 UTC), in which every bench simulates mixer_core as extracted from its layout (wiring capacitance, no wire resistance) and the other cells from their schematics with estimated wire loads. Gain is the differential IF at the ADC load over the differential RF voltage at the port.
+The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, high R and C) and ff_hot (ff, 1.98 V, 85 C, low R and C). Unless a row says otherwise, a figure comes from the clean-clone CI run of this release (`bash .ci/run` on commit 1a1b372, 2026-12-25 from 15:22 UTC, the CI run), in which every bench simulates mixer_core as extracted from its layout (wiring capacitance, no wire resistance) and the other cells from their schematics with estimated wire loads. Gain is the differential IF at the ADC load over the differential RF voltage at the port.
 
 | Figure | Limit | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|---|
-| Conversion gain, high range (chain.gain_high_db) | at least 12 dB | 15.81 | 16.81 | 14.43 | extracted core |
-| Conversion gain, low range (chain.gain_low_db) | | 3.96 | 5.01 | 2.64 | extracted core |
+| Conversion gain, high range (chain.gain_high_db) | at least 12 dB | 15.80 | 16.81 | 14.43 | extracted core |
+| Conversion gain, low range (chain.gain_low_db) | | 3.95 | 5.01 | 2.64 | extracted core |
 | Range step, high to low (chain.range_step_db) | 11.5 to 12.5 dB | 11.85 | 11.80 | 11.79 | extracted core |
 | Range step of the drawn core alone (core.range_step_db) | 11.5 to 12.5 dB | 11.94 | 11.95 | 11.85 | extracted core |
 | IF frequency (chain.if_freq_mhz) | 9.9 to 10.1 MHz | 10.00 | 10.00 | 10.00 | extracted core |
-| Power, LO running (chain.power_mw) | at most 16 mW at tt | 10.77 | 7.43 | 15.87 | extracted core |
+| Power, LO running (chain.power_mw) | at most 16 mW at tt | 10.77 | 7.39 | 15.86 | extracted core |
+| Supply current, enable low, 0 dBm LO running (off.off_current_ua) | at most 10 uA | 0.004 uA | 0.0002 uA | 1.54 uA | extracted core |
+| Wake-up, enable rising to the IF within 0.5 dB of its settled gain (wake.wake_us) | at most 5 us | 1.52 us | 2.37 us | 0.99 us | extracted core |
 | Supply rejection, worst of 10 mismatch samples (supply.psrr_db) | at least 30 dB | 50.4 | | | extracted core |
-| S11 at 2.44 GHz (s11.s11_db) | at most -6 dB | -30.1 | -18.9 | -22.9 | extracted core |
+| S11 at 2.44 GHz (s11.s11_db) | at most -6 dB | -30.0 | -18.9 | -22.9 | extracted core |
 | IF -3 dB bandwidth, high range (ifbw.bw_high_mhz) | at least 30 MHz | 136.9 | 109.7 | 173.5 | extracted core |
 | IF lower -3 dB edge, high range (model.block_edge_low_high_mhz) | | 1.48 | 1.21 | 1.87 | extracted core |
 | Follower phase margin, each side (stability.pm_pos_deg, pm_neg_deg) | at least 50 deg | 75.5 | 84.4 | 68.4 | extracted core |
 | vcm buffer phase margin (stability.pm_vcm_deg) | at least 50 deg | 105.7 | 104.4 | 105.9 | extracted core |
 | Bias loops, worst phase margin (stability.pm_bias_deg) | at least 50 deg | 68.3 | 71.6 | 66.1 | extracted core |
-| Bias start-up after 1 and 100 us ramps (startup.settle_us) | at most 5 us | 1.09 | 2.06 | 0.56 | extracted core |
+| Bias start-up after 1 and 100 us ramps (startup.settle_us) | at most 5 us | 1.09 | 2.06 | 0.57 | extracted core |
 | DSB noise figure, estimate (noise.nf_dsb_db, stretch, see Noise) | at most 15 dB | 12.5 | 11.2 | 14.0 | extracted core |
 | IIP3, high range (model.iip3_dbm, stretch) | at least -15 dBm | -3.1 | -5.0 | -3.9 | model |
 | 1 dB compression, high range (model.p1db_dbm) | | -13.0 | -17.1 | -13.9 | model |
 | Low-range gain loss at -15 dBm against -40 dBm (compress.compression_low_db) | at most 1 dB | 0.52 | 1.11 | 0.79 | extracted core |
-| Model gain against the chain, high range (model.gain_error_db) | at most 1 dB | 0.29 | 0.11 | 0.35 | model and extracted core |
-| Model gain against the chain, low range (model.gain_error_low_db) | | 0.20 | 0.05 | 0.29 | model and extracted core |
-| Range control testbench, failed checks (logic.failures) | 0 | 0 of 1515 | | | RTL |
+| Model gain against the chain, high range (model.gain_error_db) | at most 1 dB | 0.30 | 0.12 | 0.37 | model and extracted core |
+| Model gain against the chain, low range (model.gain_error_low_db) | | 0.21 | 0.03 | 0.31 | model and extracted core |
+| Range control testbench, failed checks (logic.failures) | 0 | 0 of 22726 | | | RTL |
 | Range control reset test, unknown outputs (logic.unknown_outputs) | 0 | 0 | | | RTL |
-| Setup slack, slow and fast library corners, 5 % derate (flow.setup_slack_*_ns) | at least 0 ns | 4.38, 4.81 | | | routed range_ctrl |
-| Hold slack, slow and fast library corners, 5 % derate (flow.hold_slack_*_ns) | at least 0 ns | 0.148, 0.085 | | | routed range_ctrl |
+| Setup slack, slow and fast library corners, 5 % derate (flow.setup_slack_*_ns) | at least 0 ns | 4.38, 4.80 | | | routed range_ctrl |
+| Hold slack, slow and fast library corners, 5 % derate (flow.hold_slack_*_ns) | at least 0 ns | 0.256, 0.108 | | | routed range_ctrl |
 | Routing and antenna violations (flow.route_violations) | 0 | 0 | | | routed range_ctrl |
 
-The low-range compression row is the project's own. It misses by 0.11 dB at ss_cold, where the quad runs out of headroom at 1.62 V, and three recorded attempts did not close it (doc/failures/compression.md, compression_gm_reference.md and compression_quad_current.md), so it stands in signoff/pending as out of reach. At the crossing ss, 1.62 V, 85 C with high R and C the chain reads 16.34 dB of high-range gain, a range step of 11.88 dB and a 10.00 MHz IF (signoff/crossing.toml in the same run). The flow slacks are OpenSTA's on the routed range_ctrl at the sky130hd corners ss_100C_1v60 and ff_n40C_1v95, one corner loaded at a time, with a 50 MHz clock. The routed block holds 57 cells and 15 flip-flops.
+The low-range compression row is the project's own. It misses by 0.11 dB at ss_cold, where the quad runs out of headroom at 1.62 V, and three recorded attempts did not close it (doc/failures/compression.md, compression_gm_reference.md and compression_quad_current.md), so it stands in signoff/pending as out of reach. The off-current and wake-up rows are the project's own for the enable pin (doc/power_down.md). At the crossing ss, 1.62 V, 85 C with high R and C the chain reads 16.33 dB of high-range gain, a range step of 11.88 dB and a 10.00 MHz IF (signoff/crossing.toml in the same run). The flow slacks are OpenSTA's on the routed range_ctrl at the sky130hd corners ss_100C_1v60 and ff_n40C_1v95, one corner loaded at a time, with a 50 MHz clock. The clock tree of the routed block reaches 26 flip-flops (the flow's clock-tree report in the same run).
+
+The sections below name the run that made each figure. The curves come from a run on the third release's circuits, before the power-down switches were added to the bias and the LO buffer, and were not rerun for this release.
 
 ## Curves
 
-The curves were made by scripts/curves/run.sh, the script of `make curves`, on 2026-12-25 from 06:23 UTC (the curves run), at tt with the extracted core. The script runs each deck through `signoff sim` with scripts/curves/curves.toml and draws the PNGs with scripts/curves/plot.py.
+The curves were made by scripts/curves/run.sh, the script of `make curves`, on 2026-12-25 from 06:23 UTC (the curves run), at tt with the extracted core, on the third release's circuits, before the power-down switches were added; they were not rerun for this release. The script runs each deck through `signoff sim` with scripts/curves/curves.toml and draws the PNGs with scripts/curves/plot.py.
 
 ## IF response
 
@@ -105,15 +114,15 @@ The coupling capacitors set the lower -3 dB edge and the ladder node and the fol
 | lower -3 dB | low | 1.49 MHz | 1.21 MHz | 1.87 MHz |
 | upper -3 dB | low | 144.4 MHz | 117.2 MHz | 179.8 MHz |
 
-The edges in this table are the block figures of the model bench in the release run (model.block_edge_*), from the same frozen AC run at each corner.
+The edges in this table are the block figures of the model bench (model.block_edge_*), from the same frozen AC run at each corner; the CI run of this release read them the same to the digits shown. The curve itself is from the third release's circuits.
 
 ## Gain against input power
 
 ![Gain against available input power, both ranges, transistors and model](curves/gain_vs_power.png)
 
-The solid curves are the whole chain on transistors with the taps held, one 100 ns window after a 500 ns pre-roll at each power (the curves run, scripts/curves/power_sweep.sp, tt, extracted core). The 1 dB compression point is -14.2 dBm available in the high range and -12.5 dBm in the low range, read by linear interpolation between -15 and -10 dBm. The dashed curves are the model at tt, from the gain_vs_power.csv that the model bench wrote in the release run, drawn by `scripts/curves/plot.py --model`. The model holds the compression of the quad current, which is the same in both ranges, but not the headroom that the IF swing takes from the high range's ladder node, so it reads the high range 0.8 dB high and the low range 0.9 dB low at -10 dBm.
+The solid curves are the whole chain on transistors with the taps held, one 100 ns window after a 500 ns pre-roll at each power (the curves run, scripts/curves/power_sweep.sp, tt, extracted core). The 1 dB compression point is -14.2 dBm available in the high range and -12.5 dBm in the low range, read by linear interpolation between -15 and -10 dBm. The dashed curves are the model at tt, from the gain_vs_power.csv that the model bench wrote in the third release's release run, drawn by `scripts/curves/plot.py --model`. The model holds the compression of the quad current, which is the same in both ranges, but not the headroom that the IF swing takes from the high range's ladder node, so it reads the high range 0.8 dB high and the low range 0.9 dB low at -10 dBm.
 
-The two-tone intercept on transistors (`signoff sim benches/datasheet.toml two_tone --corner tt`, the command of `make two-tone`, benches/two_tone.sp, tones at 2.440 and 2.441 GHz and -30 dBm available each, high range, tt, extracted core, 2026-12-25) is -2.3 dBm, with the third-order products 55.4 dB below the wanted ones. The model's two-tone run at the same corner (the same tones, -30 dBm each) gives -3.1 dBm in the release run, 0.8 dB lower.
+The two-tone intercept on transistors (`signoff sim benches/datasheet.toml two_tone --corner tt`, the command of `make two-tone`, benches/two_tone.sp, tones at 2.440 and 2.441 GHz and -30 dBm available each, high range, tt, extracted core, 2026-12-25 from 15:49 UTC, on this release's circuits) is -2.3 dBm, with the third-order products 55.4 dB below the wanted ones, as on the third release's circuits. The model's two-tone run at the same corner (the same tones, -30 dBm each) gives -3.1 dBm in the CI run, 0.8 dB lower.
 
 ## Input match
 
@@ -129,19 +138,19 @@ With 20 mV of ripple on vdd, the LO running and no RF, the rejection to the diff
 
 ## Mismatch
 
-Over 10 fixed-seed mismatch samples at tt (the release run), the range step reads 11.80 to 11.91 dB, the high-range gain 15.02 to 17.29 dB, and the untrimmed differential IF offset is at most 12.1 mV (chain.if_offset_mv, high range, sample 4). The worst supply rejection of the same samples is 50.4 dB. The offset has no limit. Gain error and offset are untrimmed.
+Over 10 fixed-seed mismatch samples at tt (the CI run, step bench with the taps held), the range step reads 11.79 to 11.92 dB and the high-range gain 15.02 to 17.28 dB. The worst supply rejection of the same samples is 50.4 dB. In the third release's run, which took the samples on the chain bench, the untrimmed differential IF offset was at most 12.1 mV (chain.if_offset_mv, high range, sample 4); the step bench does not print it. The offset has no limit. Gain error and offset are untrimmed.
 
 ## Power
 
 | Block | Power at tt |
 |---|---|
-| LO buffer | 4.56 mW |
+| LO buffer | 4.55 mW |
 | mixer_core (transconductor, bleeders, quad, ladders, tap drivers) | 3.35 mW |
 | bias (beta multiplier, gm reference, replica, follower currents, vcm) | 1.77 mW |
 | followers | 1.10 mW |
 | Total | 10.77 mW |
 
-The powers come from supply ammeters in circuits/top.spice, averaged over 100 ns with the LO running and a -40 dBm tone in the high range (`signoff sim benches/datasheet.toml power --corner tt`, the command of `make power`, benches/power.sp, tt, extracted core, 2026-12-25 06:12 UTC). The bias row holds the follower bias currents, which the bias block draws from vdd.
+The powers come from supply ammeters in circuits/top.spice, averaged over 100 ns with the LO running and a -40 dBm tone in the high range (`signoff sim benches/datasheet.toml power --corner tt`, the command of `make power`, benches/power.sp, tt, extracted core, 2026-12-25 from 15:30 UTC, on this release's circuits). The third release's run read 4.56 mW for the LO buffer and the same figures for the other blocks. The bias row holds the follower bias currents, which the bias block draws from vdd.
 
 ## Noise
 
@@ -153,7 +162,7 @@ The DSB noise figure is an estimate, because ngspice has no periodic noise analy
 | ss_cold | 11.2 dB | 2.36 nV/rtHz | 3.11 nV/rtHz | followers and bias 57 %, transconductor 26 % |
 | ff_hot | 14.0 dB | 2.58 nV/rtHz | 4.41 nV/rtHz | followers and bias 67 %, transconductor 16 % |
 
-The figures are from `signoff sim signoff/mixer.toml noise` at each corner on 2026-12-25 (extracted core), with the bench as committed. The release run took the conversion gain from a short switching transient instead, which costs about 4 minutes a corner, and read 12.7, 11.2 and 14.2 dB. The followers' input pairs dominate. Before they were enlarged, the estimate read 15.2 to 18.1 dB (doc/design_review.rst, R4.2).
+The figures are from the noise bench in the CI run (see Characteristics, extracted core), with the bench as committed. The third release's run took the conversion gain from a short switching transient instead, which costs about 4 minutes a corner, and read 12.7, 11.2 and 14.2 dB. The followers' input pairs dominate. Before they were enlarged, the estimate read 15.2 to 18.1 dB (doc/design_review.rst, R4.2).
 
 ## Model
 
@@ -164,25 +173,25 @@ The model bench (benches/model/run.py, `make model` at tt) derives the parameter
 | Parameter | Meaning | tt | ss_cold | ff_hot | Block simulation |
 |---|---|---|---|---|---|
 | SupplyNominal | corner supply | 1.8 V | 1.62 V | 1.98 V | |
-| MatchGain | port to gate at 2.44 GHz | 1.748 | 1.940 | 1.546 | AC, match with the frozen quad |
+| MatchGain | port to gate at 2.44 GHz | 1.750 | 1.942 | 1.548 | AC, match with the frozen quad |
 | Gm | transconductance into the quad at 2.44 GHz | 8.91 mS | 7.88 mS | 10.16 mS | AC, gate drive and 1 A injection at n0 |
-| Gm3 | cubic term | -0.0374 A/V³ | -0.0420 A/V³ | -0.0652 A/V³ | large-signal run at 2.44 GHz |
+| Gm3 | cubic term | -0.0375 A/V³ | -0.0420 A/V³ | -0.0652 A/V³ | large-signal run at 2.44 GHz |
 | ClipCurrent | fall of a side's current at which it clips | 0.63 mA | 0.35 mA | 0.56 mA | large-signal run, its 1 dB point |
 | RtHigh, RtLow | quad current to differential IF at 10 MHz | 644 / 163 ohm | 722 / 182 ohm | 549 / 140 ohm | AC, gate drive in each range |
 | HighPassMhz | coupling high-pass | 1.52 MHz | 1.24 MHz | 1.94 MHz | AC sweep, lower -3 dB edge |
 | PoleHighMhz, PoleLowMhz | IF pole of each range | 133.6 / 140.8 MHz | 107.5 / 114.8 MHz | 167.4 / 173.2 MHz | AC sweep, upper -3 dB edge |
-| SupplyPRe, SupplyPIm | vdd to if_p at 10 MHz | 0.976, -0.061 | 0.891, -0.113 | 1.059, 0.005 | AC on vdd |
-| SupplyNRe, SupplyNIm | vdd to if_n at 10 MHz | 0.976, -0.061 | 0.891, -0.113 | 1.059, 0.005 | AC on vdd |
+| SupplyPRe, SupplyPIm | vdd to if_p at 10 MHz | 0.976, -0.061 | 0.891, -0.113 | 1.059, 0.006 | AC on vdd |
+| SupplyNRe, SupplyNIm | vdd to if_n at 10 MHz | 0.976, -0.061 | 0.891, -0.113 | 1.059, 0.006 | AC on vdd |
 
-The poles are placed so that the model's -3 dB edges, referred to its 10 MHz gain, fall on the block's. Every parameter of the table comes from the model bench in the release run. The model's checks in the same run are:
+The poles are placed so that the model's -3 dB edges, referred to its 10 MHz gain, fall on the block's. Every parameter of the table comes from the model bench in the CI run (see Characteristics), whose chain transient starts from the state that the LO sets up. The model's checks in the same run are:
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| Gain, high range: model, chain transient (dB) | 16.11, 15.81 | 16.92, 16.81 | 14.79, 14.44 |
-| Gain, low range: model, chain transient (dB) | 4.17, 3.97 | 4.97, 5.02 | 2.94, 2.65 |
-| Product of the block parameters against the chain, high range (dB) | 0.30 | 0.12 | 0.36 |
-| IIP3: model two-tone run, from Gm and Gm3 (dBm) | -3.13, -2.85 | -4.99, -4.79 | -3.86, -3.62 |
-| 1 dB compression, high range: model, large-signal run (dBm) | -13.00, -13.01 | -17.08, -17.09 | -13.93, -13.94 |
+| Gain, high range: model, chain transient (dB) | 16.11, 15.81 | 16.93, 16.81 | 14.80, 14.43 |
+| Gain, low range: model, chain transient (dB) | 4.18, 3.97 | 4.97, 5.01 | 2.95, 2.64 |
+| Product of the block parameters against the chain, high range (dB) | 0.30 | 0.13 | 0.37 |
+| IIP3: model two-tone run, from Gm and Gm3 (dBm) | -3.14, -2.86 | -5.00, -4.79 | -3.87, -3.63 |
+| 1 dB compression, high range: model, large-signal run (dBm) | -13.01, -13.02 | -17.09, -17.09 | -13.94, -13.95 |
 | Supply rejection: model, AC (dB) | 82.9, 82.9 | 81.8, 81.8 | 84.5, 84.5 |
 | Supply gain of each side: model, AC (dB) | -0.20, -0.20 | -0.93, -0.93 | 0.50, 0.50 |
 | Lower -3 dB edge, high and low range: model (MHz) | 1.485, 1.486 | 1.211, 1.212 | 1.868, 1.868 |

@@ -4,7 +4,7 @@ A clean-clone CI run of commit 69185ca (`bash .ci/run`, 8 cores, nothing else ru
 
 ## Cause
 
-The host of that run (8 cores of an AMD EPYC of family 23, model 1, at 2.0 GHz) ran every job about twice as long as the host of the first clean-clone CI run of this release on 0833105: each step sample 328 to 379 s against about 141 s, each supply sample 157 to 169 s against about 70 s, the model bench 757 to 770 s against 606 to 611 s a corner. The chain there took 800 to 980 s a corner.
+The host of that run (8 cores of an AMD EPYC of family 23, model 1, at 2.0 GHz) runs the same decks about twice as long as the host on which this release's benches were tuned. The chain at tt took 859 s of one thread there (`signoff sim`) and 1588 s here (ngspice alone, table below); in this CI run each step sample took 328 to 379 s against 141 s there, and each supply sample 157 to 169 s against about 70 s. The first clean-clone CI run of this release, on 0833105 on the earlier host, was green in 1195 s, its slowest chain run taking 978 s.
 
 The chain also takes more steps than its 7 ps maximum step sets. Runs of benches/chain.sp at tt on the slower host, by ngspice alone in a study folder (`rusage all` after the transient):
 

@@ -1,0 +1,130 @@
+# Sign-off cost
+
+The sign-off keeps every row, limit, sample count and corner of the third release. Its cost was cut in three ways, and each changed bench was compared with its old form before it was kept.
+
+- The step, supply and compression benches and the model bench's chain start each run from the state that the LO sets up. A 20 ns run with the LO alone finds the ladder's level, which then sets the coupling capacitors through an .ic, so that only the tone's or ripple's own start remains. The IF is then read over two IF periods from 30 ns with the 1, 2, 1 weighting of benches/lib/measure.inc (measure 6), which cancels the remaining slow decay. The old forms ran 0.25 to 0.6 us from the operating point before a one-period window. The supply bench also drops its second run without ripple, whose difference the weighting makes unnecessary.
+- The model's evaluation loop waits for an input to move while the RF is zero and its filters are at rest, which cut the range control's testbench from about 220 to 10 s. Its checks and its IF step read as before, and so did every figure of the model bench at tt.
+- Each deck takes the largest maximum time step tried at which its figures moved by less than 0.02 dB (0.2 dB for the supply rejection) against 5 ps at tt and at ss_cold.
+- The wake-up row, new in this release, is split into a block bench and a chain run from an .ic (doc/power_down.md).
+
+The chain bench keeps its length, because its windows follow the range control's two 32-cycle counts after reset and after the range change. The crossing run is the same bench at ss, 1.62 V, 85 C with high R and C.
+
+## Maximum time step
+
+Each figure below comes from one `signoff sim` run of the bench named, at the nominal circuit (no mismatch) or at the mismatch samples named, with mixer_core extracted and the other cells from their schematics. The supply bench's one-run form was run after the LO buffer's power-down landed and every other line before it, on the same circuit for each pair. The supply bench was first cut with two runs, with and without ripple, and then to one run.
+
+| Bench | Figure | Corner | 5 ps | Kept step | Kept step reads | Larger step tried |
+|---|---|---|---|---|---|---|
+| step (benches/model/chain.sp) | chain_gain_high_db | tt | 15.8205 | 7 ps | 15.815 | 10 ps moved it by 0.021 dB |
+| | chain_gain_high_db | ss_cold | 16.8164 | 7 ps | 16.8039 | 10 ps moved it by 0.045 dB |
+| | chain_gain_low_db | tt | 3.9731 | 7 ps | 3.9678 | |
+| | chain_gain_low_db | ss_cold | 5.0181 | 7 ps | 5.0050 | |
+| compress | gain_low_weak_db | tt | 3.9779 | 8 ps | 3.9855 | 10 ps: 3.9925 |
+| | gain_low_strong_db | tt | 3.4583 | 8 ps | 3.4644 | 10 ps: 3.4690 |
+| | gain_low_weak_db | ss_cold | 5.0287 | 8 ps | 5.0334 | 10 ps: 5.0376 |
+| | gain_low_strong_db | ss_cold | 3.9169 | 8 ps | 3.9282 | 10 ps: 3.9385, 0.022 dB off |
+| supply, two runs | psrr_db, samples 1 and 2 | tt | 52.852, 55.576 | 10 ps | 52.836, 55.544 | 20 ps: 51.737, 57.541 |
+| | psrr_db | ss_cold | 53.18 | 10 ps | 53.27 | |
+| supply, one run, window from 30 ns | psrr_db, samples 1 and 2 | tt | 53.325, 55.148 | 10 ps | 53.315, 55.112 | |
+| | psrr_db | ss_cold | 52.605 | 10 ps | 52.711 | |
+| chain | gain_high_db | tt | 15.8132 | 7 ps | 15.8030 | |
+| | gain_low_db | tt | 3.9658 | 7 ps | 3.9554 | |
+| | gain_high_db | ss_cold | 16.8135 | 7 ps | 16.8076 | |
+| | gain_low_db | ss_cold | 5.0161 | 7 ps | 5.0099 | |
+
+On the step bench 7 ps cut the run from 185 to 141 s at tt, and on the compression bench 8 ps cut it from 197 to 143 s. On the chain bench 7 ps saved only 2 to 4 % (872 against 859 s at tt, 733 against 706 s at ss_cold), because that run takes more steps than the maximum step alone sets. The wake bench's chain part takes 10 ps, because its 0.5 dB band compares the gain with the same run's last window.
+
+## Old and new forms
+
+Each changed bench was run in its old form (the third release's deck) and its new form on the same circuit at tt.
+
+| Bench | Figure | Old form | New form | Difference | Allowed |
+|---|---|---|---|---|---|
+| step | chain_gain_high_db | 15.822 | 15.815 | -0.007 | 0.02 |
+| step | chain_gain_low_db | 3.9756 | 3.9678 | -0.008 | 0.02 |
+| step | range_step_db | 11.846 | 11.848 | +0.002 | 0.02 |
+| compress | gain_low_weak_db | 3.9785 | 3.9827 | +0.004 | 0.02 |
+| compress | gain_low_strong_db | 3.4580 | 3.4618 | +0.004 | 0.02 |
+| compress | compression_low_db | 0.5206 | 0.5209 | +0.0003 | 0.02 |
+| supply | psrr_db, worst of 10 samples (sample 4) | 50.40 | 50.42 | +0.02 | 0.2 |
+
+The step pair ran before the LO buffer's power-down landed, and the compression and supply pairs after it. The old step deck ran 448 s and the new one 141 s. The old compression deck ran 402 s and the new one 122 s. The old supply deck ran about 290 s a sample and the new one about 70 s.
+
+The supply rejection was compared on every mismatch sample, because a window from 30 ns, which held within 0.01 dB on samples 1 and 2, moved samples 4 and 9 by 0.20 and 0.23 dB. The kept form reads from 100 ns. All three are one-run forms at 10 ps, after the LO buffer's power-down landed, and the old form is the third release's deck (two runs of 350 ns at 5 ps).
+
+| Sample | Old form | From 100 ns (kept) | Difference | From 30 ns | Difference |
+|---|---|---|---|---|---|
+| 1 | 53.25 | 53.24 | -0.01 | 53.32 | +0.07 |
+| 2 | 55.14 | 55.09 | -0.04 | 55.11 | -0.02 |
+| 3 | 52.01 | 52.07 | +0.06 | 52.05 | +0.04 |
+| 4 | 50.40 | 50.42 | +0.02 | 50.59 | +0.20 |
+| 5 | 57.57 | 57.61 | +0.04 | 57.54 | -0.03 |
+| 6 | 53.00 | 53.01 | +0.00 | 53.05 | +0.05 |
+| 7 | 55.72 | 55.78 | +0.06 | 55.72 | -0.00 |
+| 8 | 58.12 | 58.04 | -0.09 | 58.25 | +0.13 |
+| 9 | 55.35 | 55.35 | -0.01 | 55.59 | +0.23 |
+| 10 | 52.16 | 52.14 | -0.02 | 52.20 | +0.03 |
+
+## Range step over mismatch
+
+The range step over mismatch is a resistor ratio, so it was also taken from the frozen quad's AC. benches/step_ac.sp drives the RF port of the chain without its LO buffer at 10 MHz, holds the quad's gates at each of its two states through 55 ohm sources, and takes half the difference of the two states' IF in each tap state. One deck runs each sample. `make step-ac` runs it on the same 10 fixed-seed samples as range_step_mismatch.
+
+The table sets the two transients and the AC side by side on each sample: the third release's step deck (1.22 us from the operating point at 5 ps, run once on the 10 samples as `signoff sim` of that deck), the new step deck of range_step_mismatch (the first clean-clone CI run of this release), and the AC (`make step-ac`). All three ran on the same circuit, after the LO buffer's power-down landed.
+
+| Sample | Old transient (dB) | New transient (dB) | New against old | AC (dB) | AC against new transient |
+|---|---|---|---|---|---|
+| 1 | 11.875 | 11.874 | -0.000 | 11.964 | +0.090 |
+| 2 | 11.845 | 11.843 | -0.002 | 11.927 | +0.083 |
+| 3 | 11.849 | 11.848 | -0.001 | 11.934 | +0.085 |
+| 4 | 11.905 | 11.903 | -0.003 | 11.984 | +0.082 |
+| 5 | 11.905 | 11.906 | +0.001 | 11.990 | +0.084 |
+| 6 | 11.848 | 11.843 | -0.004 | 11.938 | +0.094 |
+| 7 | 11.862 | 11.865 | +0.003 | 11.961 | +0.095 |
+| 8 | 11.868 | 11.868 | -0.000 | 11.955 | +0.087 |
+| 9 | 11.782 | 11.786 | +0.004 | 11.876 | +0.090 |
+| 10 | 11.922 | 11.920 | -0.002 | 12.011 | +0.091 |
+
+The AC reads 0.08 to 0.10 dB above the transient on every sample, more than the 0.02 dB allowed, so range_step_mismatch keeps the transient, in its new form from the LO-running state, which agrees with the old one within 0.004 dB on every sample. Because the offset is nearly the same on every sample, the AC follows the mismatch itself closely. It stays outside CI as `make step-ac`.
+
+## Thread time of each job
+
+The thread time of a job is the time from the first to the last file of its run folder, read by scripts/job_times.sh from build/signoff after `make test`; each job runs on one thread. The third release's column is the clean-clone CI run of 7b64976 from which this release's cost cut started. This release's column is its clean-clone CI run on 1a1b372 (`bash .ci/run`, 8 cores, with make power and make two-tone, one thread each, running beside it for part of the time, 2026-12-25 from 15:22 UTC).
+
+The two runs were made on different hosts. The host of this release's run runs the same deck about twice as long as the earlier one (doc/failures/chain_time_out.md): the chain at tt took 859 s there (`signoff sim`) and 1588 s here (ngspice alone). With eight or more jobs at once it runs slower still, because the jobs share the host's memory and its 8 MiB cache; in this run the chain at tt took 2796 s. The columns therefore show where the time goes, not the cut; the cut is in the same-host comparisons of the tables above and below.
+
+| Job | Runs | Third release, s each | This release, s each | This release, s in all |
+|---|---|---|---|---|
+| chain (mixer) | 3 | 800 to 960 | 2489 to 3009 | 8294 |
+| step | 10 | 455 to 509 | 462 to 508 | 4877 |
+| model | 3 | 606 to 611 | 955 to 1000 | 2938 |
+| chain (crossing) | 1 | 777 | 2398 | 2398 |
+| supply | 10 | 274 to 306 | 212 to 250 | 2257 |
+| compress | 3 | 387 to 395 | 388 to 416 | 1209 |
+| wake | 3 | new | 209 to 229 | 656 |
+| noise | 3 | under 30 | 71 to 104 | 274 |
+| flow | 1 | 89 | 193 | 193 |
+| startup | 6 | under 30 | 9 to 54 | 180 |
+| stability | 3 | under 30 | 40 to 49 | 132 |
+| off | 3 | new | 23 to 33 | 88 |
+| no_startup (fault) | 1 | not listed | 54 | 54 |
+| no_miller_cap (fault) | 1 | not listed | 46 | 46 |
+| bias_off_switch_missing (fault) | 1 | not listed | 34 | 34 |
+| logic | 1 | 149 | 22 | 22 |
+| every other job | | under 30 | | 52 |
+| All jobs | | about 14700 s (245 thread-minutes) | | 23704 s (395.1 thread-minutes) |
+| Wall time of `make test` | | 2095 s | | 3079 s |
+
+On the earlier host, the first clean-clone CI run of this release (0833105, with the step, supply and compression benches from the LO-running state and every maximum step as kept, but before the model's wait and the supply bench's read from 100 ns) took 1195 s of wall time and 8014 s of thread time, 133.6 thread-minutes or 55 % of the third release's 245. Its slowest job was the chain at ff_hot, 978 s.
+
+Same-host comparisons of the changed jobs:
+
+| Job | Old form | New form | Host |
+|---|---|---|---|
+| step, one sample or nominal at tt | 448 s | 141 s | earlier |
+| compress, tt | 402 s | 122 s | earlier |
+| supply, one sample | about 290 s | about 70 s | earlier |
+| chain, tt, maximum step 5 and 7 ps | 872 s | 859 s | earlier |
+| logic (testbench and reset test) | about 220 s | about 10 s | earlier |
+| chain, tt, as in CI | | 1588 s | slower |
+
+The aim of at most 20 minutes of wall time on 8 cores was met on the earlier host by the first CI run of this release (1195 s) and is not met on the slower host (3079 s). There the four chain runs alone take up to 3009 s, and the other jobs add up to 13012 s, 3253 s on each of the other four cores. The chain bench is the critical path, and it cannot be shortened without shortening the range control's counts that its windows follow. About a third of its time goes to the co-simulation: any event-driven XSPICE instance makes ngspice 45 take about 1.3 times the steps and reject one in four (doc/failures/chain_time_out.md). A deck that replayed the range control's outputs, from a run of the same RTL with the same stimulus, would save that third, but it would no longer show the logic acting in the run, so the chain keeps the co-simulation. The aim stays open for the next release on this host.
