@@ -429,7 +429,7 @@ names another run.
      - every changed bench compared with its old form at tt, and the per-job thread time of the
        clean-clone CI runs (doc/signoff_cost.md).
      - covered on the earlier host, where the first clean-clone CI run of this release took
-       1195 s. Open on a host about twice as slow, where ``make test`` took 3079 s (ci_time
+       1195 s. Open on a host about twice as slow, where ``make test`` took 2652 s (ci_time
        in signoff/pending).
    * - P4
      - A low pulse on enable shorter than a clock cycle collapses the bias but would never be

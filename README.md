@@ -15,9 +15,9 @@ sel_high, sel_low, clk, rst_n, enable --> range_ctrl ------+--> settling
 
 ![The drawn mixer_core: the two ladders' units interleaved in one row at the top, the tap switches and drivers beside them, the quad below, and the transconductor with its bleeders at the bottom](doc/layout.png)
 
-The figures below come from the clean-clone CI run of this release: `bash .ci/run` on a clone of commit 1a1b372, on 2026-12-25 from 15:22 UTC, on 8 cores, with make power and make two-tone, one thread each, running beside it for part of the time. Its `make test` runs `signoff run signoff/core.toml`, then `signoff run signoff/mixer.toml` with signoff/crossing.toml beside it, in ngspice 45 at the corners tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, high R and C) and ff_hot (ff, 1.98 V, 85 C, low R and C). In that run every bench simulates mixer_core as extracted from its drawn layout by Magic, with the wiring's capacitance (parasitics "c", no wire resistance), and every other cell (rf_match, lo_buffer, followers, bias) from its schematic with the estimated wire loads of circuits/top.spice. The Source column says which. A row that misses is listed in signoff/pending. doc/datasheet.md carries the same figures with the curves, the model's parameters and the power of each block.
+The figures below come from the clean-clone CI run of this release: `bash .ci/run` on a clone of commit 7dd8e90, on 2026-12-25 from 16:21 UTC, on 8 cores, with nothing else running. Its `make test` runs `signoff run signoff/core.toml`, then `signoff run signoff/mixer.toml` with signoff/crossing.toml beside it, in ngspice 45 at the corners tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, high R and C) and ff_hot (ff, 1.98 V, 85 C, low R and C). In that run every bench simulates mixer_core as extracted from its drawn layout by Magic, with the wiring's capacitance (parasitics "c", no wire resistance), and every other cell (rf_match, lo_buffer, followers, bias) from its schematic with the estimated wire loads of circuits/top.spice. The Source column says which. A row that misses is listed in signoff/pending. doc/datasheet.md carries the same figures with the curves, the model's parameters and the power of each block.
 
-Verdicts of that run: SIGNOFF PASS for core and crossing, and SIGNOFF OPEN for mixer, whose only failing row is the project's low_range_compression, which three recorded attempts show out of reach. `make test` took 3079 s of wall time on that host; the time varies from machine to machine (doc/signoff_cost.md).
+Verdicts of that run: SIGNOFF PASS for core and crossing, and SIGNOFF OPEN for mixer, whose only failing row is the project's low_range_compression, which three recorded attempts show out of reach. `make test` took 2652 s of wall time on that host; the time varies from machine to machine (doc/signoff_cost.md).
 
 | Row | Limit | tt | ss_cold | ff_hot | Source | Status |
 |---|---|---|---|---|---|---|

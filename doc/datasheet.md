@@ -61,7 +61,7 @@ The logic testbench (tests/logic/range_ctrl_tb.sv, `make logic`) checks each of 
 
 ## Characteristics
 
-The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, high R and C) and ff_hot (ff, 1.98 V, 85 C, low R and C). Unless a row says otherwise, a figure comes from the clean-clone CI run of this release (`bash .ci/run` on commit 1a1b372, 2026-12-25 from 15:22 UTC, the CI run), in which every bench simulates mixer_core as extracted from its layout (wiring capacitance, no wire resistance) and the other cells from their schematics with estimated wire loads. Gain is the differential IF at the ADC load over the differential RF voltage at the port.
+The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, high R and C) and ff_hot (ff, 1.98 V, 85 C, low R and C). Unless a row says otherwise, a figure comes from the clean-clone CI run of this release (`bash .ci/run` on commit 7dd8e90, 2026-12-25 from 16:21 UTC, the CI run), in which every bench simulates mixer_core as extracted from its layout (wiring capacitance, no wire resistance) and the other cells from their schematics with estimated wire loads. Gain is the differential IF at the ADC load over the differential RF voltage at the port.
 
 | Figure | Limit | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|---|

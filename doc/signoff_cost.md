@@ -88,31 +88,31 @@ The AC reads 0.08 to 0.10 dB above the transient on every sample, more than the 
 
 ## Thread time of each job
 
-The thread time of a job is the time from the first to the last file of its run folder, read by scripts/job_times.sh from build/signoff after `make test`; each job runs on one thread. The third release's column is the clean-clone CI run of 7b64976 from which this release's cost cut started. This release's column is its clean-clone CI run on 1a1b372 (`bash .ci/run`, 8 cores, with make power and make two-tone, one thread each, running beside it for part of the time, 2026-12-25 from 15:22 UTC).
+The thread time of a job is the time from the first to the last file of its run folder, read by scripts/job_times.sh from build/signoff after `make test`; each job runs on one thread. The third release's column is the clean-clone CI run of 7b64976 from which this release's cost cut started. This release's column is its clean-clone CI run on 7dd8e90 (`bash .ci/run`, 8 cores, with nothing else running, 2026-12-25 from 16:21 UTC).
 
-The two runs were made on different hosts. The host of this release's run runs the same deck about twice as long as the earlier one (doc/failures/chain_time_out.md): the chain at tt took 859 s there (`signoff sim`) and 1588 s here (ngspice alone). With eight or more jobs at once it runs slower still, because the jobs share the host's memory and its 8 MiB cache; in this run the chain at tt took 2796 s. The columns therefore show where the time goes, not the cut; the cut is in the same-host comparisons of the tables above and below.
+The two runs were made on different hosts. The host of this release's run runs the same deck about twice as long as the earlier one (doc/failures/chain_time_out.md): the chain at tt took 859 s there (`signoff sim`) and 1588 s here (ngspice alone). With eight or more jobs at once it runs slower still, because the jobs share the host's memory and its 8 MiB cache; in this run the chain at tt took 2393 s. The columns therefore show where the time goes, not the cut; the cut is in the same-host comparisons of the tables above and below.
 
 | Job | Runs | Third release, s each | This release, s each | This release, s in all |
 |---|---|---|---|---|
-| chain (mixer) | 3 | 800 to 960 | 2489 to 3009 | 8294 |
-| step | 10 | 455 to 509 | 462 to 508 | 4877 |
-| model | 3 | 606 to 611 | 955 to 1000 | 2938 |
-| chain (crossing) | 1 | 777 | 2398 | 2398 |
-| supply | 10 | 274 to 306 | 212 to 250 | 2257 |
-| compress | 3 | 387 to 395 | 388 to 416 | 1209 |
-| wake | 3 | new | 209 to 229 | 656 |
-| noise | 3 | under 30 | 71 to 104 | 274 |
-| flow | 1 | 89 | 193 | 193 |
-| startup | 6 | under 30 | 9 to 54 | 180 |
-| stability | 3 | under 30 | 40 to 49 | 132 |
-| off | 3 | new | 23 to 33 | 88 |
-| no_startup (fault) | 1 | not listed | 54 | 54 |
-| no_miller_cap (fault) | 1 | not listed | 46 | 46 |
-| bias_off_switch_missing (fault) | 1 | not listed | 34 | 34 |
-| logic | 1 | 149 | 22 | 22 |
-| every other job | | under 30 | | 52 |
-| All jobs | | about 14700 s (245 thread-minutes) | | 23704 s (395.1 thread-minutes) |
-| Wall time of `make test` | | 2095 s | | 3079 s |
+| chain (mixer) | 3 | 800 to 960 | 2084 to 2565 | 7042 |
+| step | 10 | 455 to 509 | 352 to 392 | 3739 |
+| model | 3 | 606 to 611 | 826 to 835 | 2488 |
+| chain (crossing) | 1 | 777 | 2031 | 2031 |
+| supply | 10 | 274 to 306 | 181 to 211 | 1930 |
+| compress | 3 | 387 to 395 | 301 to 353 | 995 |
+| wake | 3 | new | 186 to 212 | 608 |
+| noise | 3 | under 30 | 63 to 79 | 212 |
+| flow | 1 | 89 | 170 | 170 |
+| startup | 6 | under 30 | 7 to 41 | 137 |
+| stability | 3 | under 30 | 30 to 43 | 105 |
+| off | 3 | new | 21 to 26 | 70 |
+| no_startup (fault) | 1 | under 30 | 70 | 70 |
+| no_miller_cap (fault) | 1 | under 30 | 56 | 56 |
+| bias_off_switch_missing (fault) | 1 | new | 50 | 50 |
+| logic | 1 | 149 | 17 | 17 |
+| every other job | | under 30 | | 50 |
+| All jobs | | about 14700 s (245 thread-minutes) | | 19770 s (329.5 thread-minutes) |
+| Wall time of `make test` | | 2095 s | | 2652 s |
 
 On the earlier host, the first clean-clone CI run of this release (0833105, with the step, supply and compression benches from the LO-running state and every maximum step as kept, but before the model's wait and the supply bench's read from 100 ns) took 1195 s of wall time and 8014 s of thread time, 133.6 thread-minutes or 55 % of the third release's 245. Its slowest job was the chain at ff_hot, 978 s.
 
@@ -125,6 +125,5 @@ Same-host comparisons of the changed jobs:
 | supply, one sample | about 290 s | about 70 s | earlier |
 | chain, tt, maximum step 5 and 7 ps | 872 s | 859 s | earlier |
 | logic (testbench and reset test) | about 220 s | about 10 s | earlier |
-| chain, tt, as in CI | | 1588 s | slower |
 
-The aim of at most 20 minutes of wall time on 8 cores was met on the earlier host by the first CI run of this release (1195 s) and is not met on the slower host (3079 s). There the four chain runs alone take up to 3009 s, and the other jobs add up to 13012 s, 3253 s on each of the other four cores. The chain bench is the critical path, and it cannot be shortened without shortening the range control's counts that its windows follow. About a third of its time goes to the co-simulation: any event-driven XSPICE instance makes ngspice 45 take about 1.3 times the steps and reject one in four (doc/failures/chain_time_out.md). A deck that replayed the range control's outputs, from a run of the same RTL with the same stimulus, would save that third, but it would no longer show the logic acting in the run, so the chain keeps the co-simulation. The aim stays open for the next release on this host.
+The aim of at most 20 minutes of wall time on 8 cores was met on the earlier host by the first CI run of this release (1195 s) and is not met on the slower host (2652 s). There the four chain runs alone take up to 2565 s, and the other jobs add up to 10697 s, 2674 s on each of the other four cores, so both halves would have to shrink. The chain is the longest single job, and it cannot be shortened without shortening the range control's counts that its windows follow. About a third of its time goes to the co-simulation: any event-driven XSPICE instance makes ngspice 45 take about 1.3 times the steps and reject one in four (doc/failures/chain_time_out.md). A deck that replayed the range control's outputs, from a run of the same RTL with the same stimulus, would save that third, but it would no longer show the logic acting in the run, so the chain keeps the co-simulation. The aim stays open for the next release on this host.

@@ -19,4 +19,4 @@ Any event-driven XSPICE instance in the circuit, even one with no analog port, m
 
 ## Fix
 
-The chain bench's time-out is 60 minutes in signoff/mixer.toml and signoff/crossing.toml (`minutes = 60`), which covers the slower host with margin. No figure, limit or sample count changed. On the slower host `make test` stays above the 20-minute aim of this release (doc/signoff_cost.md).
+The chain bench's time-out is 60 minutes in signoff/mixer.toml and signoff/crossing.toml (`minutes = 60`), which covers the slower host with margin. No figure, limit or sample count changed. The next clean-clone CI runs on the slower host, on 1a1b372 and 7dd8e90, were green with the same figures; on 7dd8e90, with nothing else running, the four chain runs took 2031 to 2565 s and `make test` 2652 s, above the 20-minute aim of this release (doc/signoff_cost.md, ci_time in signoff/pending).
