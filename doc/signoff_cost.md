@@ -2,7 +2,7 @@
 
 The sign-off keeps every row, limit, sample count and corner of the third release. Its cost was cut in three ways, and each changed bench was compared with its old form before it was kept.
 
-- The step, supply and compression benches and the model bench's chain start each run from the state that the LO sets up. A 20 ns run with the LO alone finds the ladder's level, which then sets the coupling capacitors through an .ic, so that only the tone's or ripple's own start remains. The IF is then read over two IF periods from 30 ns with the 1, 2, 1 weighting of benches/lib/measure.inc (measure 6), which cancels the remaining slow decay. The old forms ran 0.25 to 0.6 us from the operating point before a one-period window. The supply bench also drops its second run without ripple, whose difference the weighting makes unnecessary.
+- The step, supply and compression benches and the model bench's chain start each run from the state that the LO sets up. A 20 ns run with the LO alone finds the ladder's level, which then sets the coupling capacitors through an .ic, so that only the tone's or ripple's own start remains. The IF is then read over two IF periods from 30 ns (the supply bench from 100 ns, below) with the 1, 2, 1 weighting of benches/lib/measure.inc (measure 6), which cancels the remaining slow decay. The old forms ran 0.25 to 0.6 us from the operating point before a one-period window. The supply bench also drops its second run without ripple, whose difference the weighting makes unnecessary.
 - The model's evaluation loop waits for an input to move while the RF is zero and its filters are at rest, which cut the range control's testbench from about 220 to 10 s. Its checks and its IF step read as before, and so did every figure of the model bench at tt.
 - Each deck takes the largest maximum time step tried at which its figures moved by less than 0.02 dB (0.2 dB for the supply rejection) against 5 ps at tt and at ss_cold.
 - The wake-up row, new in this release, is split into a block bench and a chain run from an .ic (doc/power_down.md).
