@@ -34,6 +34,19 @@ near "$out/windowed.log" case_windowed_amp 0.3004 0.0003
 near "$out/windowed.log" case_windowed_phase -60 0.5
 near "$out/windowed.log" case_plain_amp 0.3093 0.0005
 
+# run the duty-cycle deck: unequal edges in both orders
+echo "running measure_duty"
+if ! ngspice -b tests/cases/measure_duty.sp >"$out/duty.log" 2>&1; then
+  check measure_duty "ngspice exited non-zero"
+fi
+grep -q -i "error" "$out/duty.log" && check measure_duty_clean "ngspice printed an error"
+near "$out/duty.log" case_duty_a_pct 45 0.05
+near "$out/duty.log" case_rise_a_ps 40 0.5
+near "$out/duty.log" case_fall_a_ps 20 0.5
+near "$out/duty.log" case_duty_b_pct 55 0.05
+near "$out/duty.log" case_rise_b_ps 20 0.5
+near "$out/duty.log" case_fall_b_ps 40 0.5
+
 # run the loop, extreme and settling deck
 echo "running measure_known_loops"
 if ! ngspice -b tests/cases/measure_known_loops.sp >"$out/known_loops.log" 2>&1; then
@@ -66,7 +79,8 @@ fi
 
 # run the decks whose input is missing or garbled: no figure may come out
 for name in measure_missing measure_garbled measure_loop_missing measure_loop_real measure_loop_above \
-  measure_extreme_missing measure_extreme_complex measure_settle_ac measure_windowed_span; do
+  measure_extreme_missing measure_extreme_complex measure_settle_ac measure_windowed_span \
+  measure_duty_partial measure_duty_stuck measure_duty_missing; do
   echo "running $name"
   ngspice -b "tests/cases/$name.sp" >"$out/$name.log" 2>&1
   value=$(awk '$1 ~ /^case_/ && $2 == "=" && NF == 3 {print $3}' "$out/$name.log")

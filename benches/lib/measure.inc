@@ -7,6 +7,9 @@
 *              when that is wider -> settle_final, settle_time (s)
 * measure = 6: as 1, over exactly two periods of dft_freq, as three one-period DFTs half a period apart weighted
 *              1, 2, 1 -> dft_amp, dft_phase (deg)
+* measure = 7: duty cycle at half of duty_supply and mean 10 to 90 % rise and fall of the rail-to-rail wave duty_wave
+*              of period duty_period, over the whole periods between duty_from and duty_to -> duty_pct, duty_rise,
+*              duty_fall (s), duty_periods
 
 * clear old results, because a failed let or meas keeps them
 unlet dft_amp dft_phase dft_re dft_im dft_cos dft_sin dft_points
@@ -15,6 +18,9 @@ unlet pm_deg pm_fu pm_ph pm_mag pm_phase pm_points pm_sweep pm_imag pm_dc_db pm_
 unlet pm_at pm_wrapped pm_candidate pm_any pm_logf pm_crossing_hz
 unlet extreme_min extreme_max extreme_next extreme_listed extreme_read extreme_imag
 unlet settle_points settle_final settle_band settle_out settle_time
+unlet duty_pct duty_rise duty_fall duty_periods duty_high_sum duty_period_sum duty_rise_sum duty_fall_sum
+unlet duty_start duty_up duty_down duty_next duty_up10 duty_up90 duty_down90 duty_down10 duty_bad
+unlet duty_mid duty_low duty_high
 
 * correlate at one frequency over whole periods; the last point repeats the first phase, so it is dropped
 if $measure = 1
@@ -164,3 +170,74 @@ if $measure = 6
   end
 end
 
+
+* walk the wave period by period from its first falling mid-supply crossing
+* Each crossing is searched between its neighbours, and a search that finds nothing leaves its -1, so a wave
+* that misses 10 % or 90 % of the supply in any period gives no figure.
+if $measure = 7
+  let duty_high_sum = 0
+  let duty_period_sum = 0
+  let duty_rise_sum = 0
+  let duty_fall_sum = 0
+  let duty_periods = 0
+  let duty_bad = 0
+  let duty_mid = duty_supply/2
+  let duty_low = duty_supply*0.1
+  let duty_high = duty_supply*0.9
+  let duty_start = -1
+  meas tran duty_start when duty_wave=$&duty_mid fall=1 from=$&duty_from
+  if duty_start lt 0
+    let duty_bad = 1
+  end
+  while duty_bad eq 0
+    if duty_start + 1.5*duty_period gt duty_to
+      break
+    end
+    let duty_up = -1
+    let duty_down = -1
+    let duty_next = -1
+    meas tran duty_up when duty_wave=$&duty_mid rise=1 from=$&duty_start
+    meas tran duty_down when duty_wave=$&duty_mid fall=1 from=$&duty_up
+    meas tran duty_next when duty_wave=$&duty_mid rise=1 from=$&duty_down
+    if (duty_up lt 0) | (duty_down lt 0) | (duty_next lt 0)
+      let duty_bad = 1
+      break
+    end
+    if duty_next gt duty_to
+      break
+    end
+
+    * edges of this period, each between the mid-supply crossings around it
+    let duty_up10 = -1
+    let duty_up90 = -1
+    let duty_down90 = -1
+    let duty_down10 = -1
+    meas tran duty_up10 when duty_wave=$&duty_low rise=last from=$&duty_start to=$&duty_up
+    meas tran duty_up90 when duty_wave=$&duty_high rise=1 from=$&duty_up to=$&duty_down
+    meas tran duty_down90 when duty_wave=$&duty_high fall=last from=$&duty_up to=$&duty_down
+    meas tran duty_down10 when duty_wave=$&duty_low fall=1 from=$&duty_down to=$&duty_next
+    if (duty_up10 lt 0) | (duty_up90 lt 0) | (duty_down90 lt 0) | (duty_down10 lt 0)
+      let duty_bad = 1
+      break
+    end
+    let duty_high_sum = duty_high_sum + duty_down - duty_up
+    let duty_period_sum = duty_period_sum + duty_next - duty_up
+    let duty_rise_sum = duty_rise_sum + duty_up90 - duty_up10
+    let duty_fall_sum = duty_fall_sum + duty_down10 - duty_down90
+    let duty_periods = duty_periods + 1
+    let duty_start = duty_down
+  end
+
+  * check the wave before any figure is used
+  if duty_bad ne 0
+    echo "measure: error, duty_wave does not cross 10, 50 and 90 % of the supply in every period"
+  else
+    if duty_periods lt 2
+      echo "measure: error, fewer than two whole periods of duty_wave lie in the window"
+    else
+      let duty_pct = 100*duty_high_sum/duty_period_sum
+      let duty_rise = duty_rise_sum/duty_periods
+      let duty_fall = duty_fall_sum/duty_periods
+    end
+  end
+end
