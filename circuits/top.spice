@@ -45,6 +45,12 @@ xpath g_p g_n lo_gate_p lo_gate_n tap_high tap_low if_p if_n vb_rf en vdd vss mi
 + probe_p={probe_p} probe_n={probe_n}
 .ends mixer_if
 
+* LO lines from the buffer to the four quad gates, shared with the LO drive bench
+.subckt lo_lines lo_gate_p lo_gate_n vss
+cwire_lop lo_gate_p vss 30f
+cwire_lon lo_gate_n vss 30f
+.ends lo_lines
+
 .subckt mixer_top rf_p rf_n lo_p lo_n tap_high tap_low if_p if_n en vdd vss
 xif rf_p rf_n lo_gate_p lo_gate_n tap_high tap_low if_p if_n en vdd vss mixer_if
 xlo lo_p lo_n lo_gate_p lo_gate_n en vdd_lo vss lo_buffer
@@ -52,9 +58,8 @@ xlo lo_p lo_n lo_gate_p lo_gate_n en vdd_lo vss lo_buffer
 * supply ammeter of the LO buffer, zero in use
 vsense_lo vdd vdd_lo dc 0
 
-* LO lines from the buffer to the four quad gates
-cwire_lop lo_gate_p vss 30f
-cwire_lon lo_gate_n vss 30f
+* LO lines to the quad gates
+xlines lo_gate_p lo_gate_n vss lo_lines
 
 * tap control lines from the range control
 cwire_th tap_high vss 10f
