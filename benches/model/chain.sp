@@ -12,6 +12,7 @@ Chain transient from the LO-running state, taps held, one range a run
 .param high=1 rf_on=0 n0_p_start={vdd - 0.25} n0_n_start={vdd - 0.25}
 .param t_pre=20n t_window=30n t_stop={t_window + 200n} tmax_ps=7
 .csparam tmax={tmax_ps*1p} f_lo={f_lo} f_rf={f_rf} f_if={f_if} t_pre={t_pre} t_window={t_window} t_stop={t_stop}
+.csparam supply_v={vdd}
 
 vsupply vdd 0 {vdd}
 
@@ -47,7 +48,7 @@ cadc_n if_n 0 1p
 
 .control
 set num_threads=1
-save v(rf_p) v(rf_n) v(if_p) v(if_n) v(xdut.xif.xpath.n0_p) v(xdut.xif.xpath.n0_n)
+save v(rf_p) v(rf_n) v(if_p) v(if_n) v(xdut.xif.xpath.n0_p) v(xdut.xif.xpath.n0_n) v(xdut.lo_gate_p) v(xdut.lo_gate_n)
 
 foreach range 1 0
   * find the ladder level with the LO alone
@@ -66,6 +67,29 @@ foreach range 1 0
   reset
   tran 5p $&t_stop 0 $&tmax
 
+  * quad gate lines over the last eight LO periods, and the untrimmed IF offset, in the high range
+  if $range = 1
+    let duty_period = 1/f_lo
+    let duty_supply = supply_v
+    let duty_to = t_stop
+    let duty_from = t_stop - 8*duty_period
+    set measure = 7
+    foreach line p n
+      let duty_wave = v(xdut.lo_gate_{$line})
+      .include benches/lib/measure.inc
+      let rise_ps = 1e12*duty_rise
+      let fall_ps = 1e12*duty_fall
+      echo "lo_duty_{$line}_pct = $&duty_pct"
+      echo "lo_rise_{$line}_ps = $&rise_ps"
+      echo "lo_fall_{$line}_ps = $&fall_ps"
+    end
+    let t_end = t_window + 200n
+    let if_diff = v(if_p) - v(if_n)
+    meas tran if_offset avg if_diff from=$&t_window to=$&t_end
+    let offset_mv = 1000*if_offset
+    echo "if_offset_mv = $&offset_mv"
+  end
+
   * conversion gain: IF at 10 MHz over the port voltage at 2.44 GHz
   linearize v(rf_p) v(rf_n) v(if_p) v(if_n)
   let grid = time[1] - time[0]
@@ -83,6 +107,14 @@ foreach range 1 0
   .include benches/lib/measure.inc
   let gain = 20*log10(if_amp/dft_amp)
   set gain_$range = $&gain
+
+  * LO leaking out of the RF port into its 100 ohm, high range
+  if $range = 1
+    let dft_freq = f_lo
+    .include benches/lib/measure.inc
+    let leak_dbm = 10*log10(dft_amp^2/200/1m)
+    echo "lo_leak_dbm = $&leak_dbm"
+  end
 end
 
 echo "chain_gain_high_db = $gain_1"
