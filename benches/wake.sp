@@ -11,9 +11,9 @@ Wake-up from enable low, split into the bias and LO buffer and the chain
 .param lo_on=0 rf_on=0 enable_start=0 t_enable=10n
 * The chain part takes a maximum step of 10 ps, because its 0.5 dB band compares the gain with the run's own
 * last window, and 10 ps moved the chain's gain by 0.05 dB at most against 5 ps (step deck, ss_cold).
-.param t_bias=4u t_lo=20n t_chain=400n tmax_ps=10
+.param t_bias=4u t_lo=20n t_chain=400n tmax_ps=10 chain_part=1
 .csparam f_lo={f_lo} f_rf={f_rf} f_if={f_if} t_enable={t_enable} t_bias={t_bias} t_lo={t_lo} t_chain={t_chain}
-.csparam supply_v={vdd} tmax={tmax_ps*1p}
+.csparam supply_v={vdd} tmax={tmax_ps*1p} chain_part={chain_part}
 
 vsupply vdd 0 {vdd}
 
@@ -118,25 +118,31 @@ end
 echo "wake_lo_us = $&wake_lo"
 set lo_part = $&wake_lo
 
-* run the chain from the settled bias and the off-state ladders
-alterparam enable_start=1
-alterparam rf_on=1
-reset
-save v(rf_p) v(rf_n) v(if_p) v(if_n)
-tran 5p $&t_chain 0 $&tmax
-linearize v(rf_p) v(rf_n) v(if_p) v(if_n)
-let wake_from = 0
-.include benches/lib/wake.inc
-let wake_chain = wake_time_us
-echo "wake_chain_settled_gain_db = $&wake_gain_db"
-echo "wake_chain_reference_us = $&wake_reference_us"
-echo "wake_chain_us = $&wake_chain"
-
-* the later of the bias and the LO buffer, then the chain
-let wake_total = $bias_part + wake_chain
+* the later of the bias and the LO buffer, which the model takes as its wake time
+let wake_blocks = $bias_part
 if $lo_part gt $bias_part
-  let wake_total = $lo_part + wake_chain
+  let wake_blocks = $lo_part
 end
-echo "wake_us = $&wake_total"
+echo "wake_blocks_us = $&wake_blocks"
+set blocks_part = $&wake_blocks
+
+* run the chain from the settled bias and the off-state ladders, unless only the blocks are wanted
+if chain_part ne 0
+  alterparam enable_start=1
+  alterparam rf_on=1
+  reset
+  save v(rf_p) v(rf_n) v(if_p) v(if_n)
+  tran 5p $&t_chain 0 $&tmax
+  linearize v(rf_p) v(rf_n) v(if_p) v(if_n)
+  let wake_from = 0
+  .include benches/lib/wake.inc
+  let wake_chain = wake_time_us
+  echo "wake_chain_settled_gain_db = $&wake_gain_db"
+  echo "wake_chain_reference_us = $&wake_reference_us"
+  echo "wake_chain_us = $&wake_chain"
+
+  let wake_total = $blocks_part + wake_chain
+  echo "wake_us = $&wake_total"
+end
 .endc
 .end

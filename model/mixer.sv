@@ -23,9 +23,10 @@ module mixer_model #(
     parameter real SupplyPIm     = 0.0,
     parameter real SupplyNRe     = 0.0,
     parameter real SupplyNIm     = 0.0,
-    // Time from the rise of enable to a settled IF, held at zero meanwhile. The wake bench reads
-    // 2.37 us at ss_cold, its slowest corner (benches/wake.sp).
-    parameter real WakeUs        = 2.4
+    // Time from the rise of enable until the bias and the LO buffer are awake, with the IF held at
+    // zero meanwhile; the filters then restart from rest. The model bench sets it from the wake
+    // bench's block runs at its corner, and the default is the ss_cold figure.
+    parameter real WakeUs        = 2.25
 ) (
     input  real  rf,
     input  real  lo,

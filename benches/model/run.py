@@ -52,9 +52,13 @@ def amplitude_at(dbm_level):
 
 # ngspice
 
-def spice(deck_name, log_name):
-    """Run one of the bench's decks in the run folder, with the corner's models and cells."""
-    text = (HERE / deck_name).read_text()
+def spice(deck_name, log_name, source=None, changes=()):
+    """Run one of the bench's decks, or another bench's, in the run folder with the corner's models and cells."""
+    text = (source or HERE / deck_name).read_text()
+    for old, new in changes:
+        if old not in text:
+            raise BenchError(f"{deck_name}: '{old}' is not in the deck")
+        text = text.replace(old, new)
     title, body = text.split("\n", 1)
     body = body.replace(".include circuits/", f".include {ROOT}/circuits/")
     body = body.replace(".include benches/", f".include {ROOT}/benches/")
@@ -337,6 +341,16 @@ def fit_poles(edges_mhz):
     return low_mhz, pole_mhz
 
 
+def wake_time():
+    """Later of the bias's and the LO buffer's wake-up, from the wake bench without its chain part."""
+    say("wake bench, bias and LO buffer parts")
+    output = spice("wake.sp", "wake.log", source=ROOT / "benches" / "wake.sp",
+                   changes=[("chain_part=1\n", "chain_part=0\n")])
+    if re.search(r"(?m)^wake_us = ", output):
+        raise BenchError("the wake bench ran its chain part")
+    return echoed(output, "wake_blocks_us")
+
+
 def wake_cover(program):
     """Check that settling stays high while the model holds its IF after enable rises."""
     for low_ns in (5.0, 1000.0):
@@ -372,6 +386,7 @@ def main():
     high_pass, pole_high = fit_poles([edge / 1e6 for edge in block["edges_high"]])
     _, pole_low = fit_poles([block["edges_low"][0] / 1e6, block["edges_low"][1] / 1e6])
     parameters.update(HighPassMhz=high_pass, PoleHighMhz=pole_high, PoleLowMhz=pole_low)
+    parameters["WakeUs"] = wake_time()
     for key, value in parameters.items():
         say(f"parameter {key} = {value:.6g}")
     say(f"gm {block['gm_low'] * 1e3:.3f} mS at 100 kHz, {block['gm_if'] * 1e3:.3f} mS at 10 MHz, {block['gm_rf'] * 1e3:.3f} mS at 2.44 GHz")
@@ -460,6 +475,7 @@ def main():
     figure("rt_low_ohm", parameters["RtLow"])
     figure("clip_ma", parameters["ClipCurrent"] * 1e3)
     figure("quad_current_ma", block["quad_current"] * 1e3)
+    figure("wake_blocks_us", parameters["WakeUs"])
 
 
 if __name__ == "__main__":
