@@ -3,10 +3,10 @@ LO drive margin of the LO buffer into the quad
 .include circuits/quad.spice
 
 * The quad carries its share of the transconductor's current from a held ladder level, so its common
-* sources follow the higher gate as they do in the chain. The core's own 6 fF of LO wiring is left out here.
+* sources follow the higher gate as they do in the chain.
 .param f_lo=2.43e9 a_lo_nominal=0.447 level_db=0 quad_ma=0.35 ladder_drop=0.3
 
-.param t_stop=7n periods=8
+.param t_stop=12n periods=8
 .csparam f_lo={f_lo} t_stop={t_stop} periods={periods} supply_v={vdd}
 
 vsupply vdd 0 {vdd}
@@ -26,6 +26,9 @@ xlo lo_p lo_n lo_gate_p lo_gate_n enable vdd_lo 0 lo_buffer
 
 * LO lines and quad gates
 xlines lo_gate_p lo_gate_n 0 lo_lines
+* the drawn core's own LO wiring, 6 fF a line when extracted
+cwire_core_p lo_gate_p 0 6f
+cwire_core_n lo_gate_n 0 6f
 xquad cs_p cs_n lo_gate_p lo_gate_n out out 0 quad
 vladder out 0 {vdd - ladder_drop}
 icore_p cs_p 0 {quad_ma*1m}

@@ -448,7 +448,71 @@ names another run.
      - Drawn lo_buffer. Dropping every wire estimate of a drawn cell would remove the 30 fF LO
        lines between the buffer and the quad.
      - medium
-     - Planned for the fifth release: only estimates of wiring inside a drawn cell leave the
-       netlists.
-     - not yet built
-     - open
+     - Only estimates of wiring inside a drawn cell leave the netlists. The LO buffer's own node
+       estimates left circuits/lo_buffer.spice when it was drawn, and the 30 fF LO lines stay in
+       circuits/top.spice (subcircuit lo_lines), which the LO drive bench uses too.
+     - circuits/top.spice, read at review.
+     - covered
+
+Sixth review
+------------
+
+Rows L1 to L5 come from the review of the LO drive margin, which asks the single LO buffer to switch
+the quad with the LO 6 dB below its 0 dBm nominal at every corner. Figures are from the lo_drive bench
+with the buffer extracted from its layout (``signoff run signoff/lo_buffer.toml`` and ``signoff sim
+signoff/mixer.toml lo_drive off wake``) unless a row names another run. The remedies tried are in
+doc/failures/lo_buffer_drive_margin.md.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 26 22 10
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Status
+   * - L1
+     - Weak cross-coupled inverters between the two chains fight both chains at full gate drive
+       with enable low, and at ss_cold 6 dB low they can freeze the chain that they should help.
+     - high
+     - Tried with their own header and foot on stage 1, 2 and 3 (schematic). They added load and
+       no gain where the signal is small and moved the duty cycle at 6 dB high to 47.8 %, so none
+       was kept.
+     - off bench at every corner; lo_drive rows at 6 dB high, 0 dBm and 6 dB low.
+     - closed, no pair in the buffer
+   * - L2
+     - A second self-biased stage returns to its trip point with enable low and draws class-A
+       current.
+     - high
+     - Tried with its own header, foot and clamp (schematic). It lost its gain to its own bias
+       resistor, and once it swung to the rails its duty cycle followed its bias over the supply
+       (42 to 48 % at 0 dBm), so it was not kept.
+     - off and wake at every corner.
+     - closed, no second self-biased stage
+   * - L3
+     - The off-state note recorded 20 to 80 % edges, which would pass 10 to 90 % edges of up to
+       about 99 ps.
+     - high
+     - The measurement library's duty-cycle measure reads 10 to 90 % of the supply, and a line
+       that misses either level in any period gives no figure.
+     - lo_drive at every corner, row lo_drive_edge (at most 60 ps); tests/measure.sh checks the
+       measure on known edges in both orders and on a partial swing, a stopped wave and a missing
+       input.
+     - covered
+   * - L4
+     - An odd number of stages rests out low, where the output pfet leaks, and inverts the phase.
+     - medium
+     - Two light 2/5.35 um stages were added as a pair, so the chain keeps six inversions and
+       out rests high.
+     - off at every corner; power at tt from lo_drive.
+     - covered
+   * - L5
+     - A larger stage 1 was estimated to give at most about 3 dB.
+     - medium
+     - Stage 1 is five of the first 4/10 um units. Measured at ss_cold it gave 9.2 dB more gain at
+       2.43 GHz with the LO 6 dB low (schematic), because it still drives a light 2/5 um stage,
+       and it was the best remedy per mW.
+     - ``make lo-sweep`` (doc/lo_sweep.md), the chain at ss_cold 0 to 8 dB low.
+     - covered

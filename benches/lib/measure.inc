@@ -190,7 +190,7 @@ if $measure = 7
     let duty_bad = 1
   end
   while duty_bad eq 0
-    if duty_start + 1.5*duty_period gt duty_to
+    if duty_start + 2*duty_period gt duty_to
       break
     end
     let duty_up = -1
