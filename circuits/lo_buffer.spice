@@ -14,7 +14,7 @@ xrf gate stage1 vss sky130_fd_pr__res_high_po_1p41 l=21.5
 * Hold the gate at vss when disabled
 * 40 um, five times the first clamp for five times the capacitor: with the 0 dBm LO running the gate stays
 * within 0.07 V of vss and stage 1 within 25 mV (schematic, every corner)
-xclamp gate en_b vss vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=10 ad=5.8 as=6.96 pd=2.9 ps=11.48
+xclamp gate en_b vss vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=4 ad=5.8 as=8.7 pd=1.16 ps=21.74
 
 * Amplify the LO
 * At ss_cold the thresholds nearly fill the supply, so stage 1 runs near subthreshold and its gain comes
@@ -31,8 +31,10 @@ xp1 stage1 gate supply1 vdd sky130_fd_pr__pfet_01v8 w=50 l=0.15 nf=4 ad=7.25 as=
 * The runs are in doc/failures/lo_buffer_off_state.md.
 * 500 um at L = 0.18 and 90 um: 100 um and 18 um a unit, half the first ratio, because the edges keep
 * 14 ps of their 60 ps at ss_cold. The buffer leaks 1.67 uA at ff_hot with the 0 dBm LO (off bench).
-xhead supply1 en_b vdd vdd sky130_fd_pr__pfet_01v8 w=500 l=0.18 nf=50 ad=72.5 as=75.4 pd=14.5 ps=35.08
-xfoot return1 en vss vss sky130_fd_pr__nfet_01v8 w=90 l=0.15 nf=10 ad=13.05 as=15.66 pd=2.9 ps=21.48
+* 25 um and 15 um fingers keep the drawn buffer's netlist small: with 10 um and 9 um fingers its 186 devices
+* made the step bench 31 % slower at tt than these 106 (extracted).
+xhead supply1 en_b vdd vdd sky130_fd_pr__pfet_01v8 w=500 l=0.18 nf=20 ad=72.5 as=79.75 pd=5.8 ps=56.38
+xfoot return1 en vss vss sky130_fd_pr__nfet_01v8 w=90 l=0.15 nf=6 ad=13.05 as=17.4 pd=1.74 ps=32.32
 
 * Add gain in light stages
 * Three light stages near stage 1's ratio keep their trip points close to its bias, and stage 3 reaches

@@ -12,11 +12,11 @@ set size(cc) {w 15.9 l 15.9}
 # resistor 0.27 um longer than its two segments (21.47 um here), but segments of 10.615 um came out
 # at 21.735 um, so check the extracted l after any change.
 set size(rf) {l 10.6 nx 2 snake 1}
-set size(clamp) {w 4 l 0.15 nf 10}
+set size(clamp) {w 10 l 0.15 nf 4}
 set size(n1) {w 5 l 0.15 nf 4}
 set size(p1) {w 12.5 l 0.15 nf 4}
-set size(head) {w 10 l 0.18 nf 50}
-set size(foot) {w 9 l 0.15 nf 10}
+set size(head) {w 25 l 0.18 nf 20}
+set size(foot) {w 15 l 0.15 nf 6}
 set size(invn) {w 2 l 0.15 nf 1}
 set size(invp) {w 4 l 0.15 nf 1}
 
@@ -254,7 +254,9 @@ set y_heads [expr {$y_res + $res_head}]
 set u_strap1 [expr {$u_1 - $strap1}]
 set top1 [expr {$pdiff + max([size_of head w], [size_of p1 w], [size_of invp w]) + 1.095}]
 set y_cap [expr {$top1 + 0.5 + $cap_half_height}]
-set u_cap [expr {$u_strap1 + 0.7 - $cap_half_width}]
+# The capacitor's plate reaches over the stage-1 gate strap, but the two capacitors keep 2 um apart at
+# the centre line.
+set u_cap [expr {max($u_strap1 + 0.7 - $cap_half_width, $cap_half_width + 1.0)}]
 
 proc chain {chain_side chain_suffix in out in_index out_index} {
     global size stages columns finger_half finger_pitch gap y_mid ndiff pdiff y_res y_heads res_finger \
