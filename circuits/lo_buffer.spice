@@ -30,7 +30,8 @@ xp1 stage1 gate supply1 vdd sky130_fd_pr__pfet_01v8 w=50 l=0.15 nf=4 ad=7.25 as=
 * 2.1 uA a chain at ff_hot. Here the resistor pulls stage 1 down to the clamped gate, so out rests high.
 * The runs are in doc/failures/lo_buffer_off_state.md.
 * 500 um at L = 0.18 and 90 um: 100 um and 18 um a unit, half the first ratio, because the edges keep
-* 14 ps of their 60 ps at ss_cold. The buffer leaks 1.67 uA at ff_hot with the 0 dBm LO (off bench).
+* 14 ps of their 60 ps at ss_cold on the schematic. The buffer leaks 1.81 uA at ff_hot with the 0 dBm LO
+* (off bench, extracted).
 * 25 um and 15 um fingers keep the drawn buffer's netlist small: with 10 um and 9 um fingers its 186 devices
 * made the step bench 31 % slower at tt than these 106 (extracted).
 xhead supply1 en_b vdd vdd sky130_fd_pr__pfet_01v8 w=500 l=0.18 nf=20 ad=72.5 as=79.75 pd=5.8 ps=56.38
