@@ -4,6 +4,8 @@ fumarole-ladder is a 2.44 GHz double-balanced downconversion mixer for SKY130 re
 
 ![The drawn mixer_core](layout.png)
 
+![The drawn lo_buffer](lo_buffer_layout.png)
+
 ```
 rf_p/rf_n --> rf_match --> transconductor --> quad --> tap switches --> R-2R ladders --> followers --> if_p/if_n
  (100 ohm)    (coil, DC     (+ bleeders)       ^           ^             (to vdd)       (AC-coupled)   (1 pF each)
@@ -13,7 +15,7 @@ sel_high, sel_low, clk, rst_n, enable --> range_ctrl ------+--> settling
                                               bias --> vb_rf, vb_bleed, ib_p, ib_n, vcm
 ```
 
-The transconductor, quad, ladders and tap switches form mixer_core, which is drawn common-centroid and signed off from its extracted layout (7502 um² and 431 fF of wiring capacitance in the extraction of the CI run, see Characteristics). The matching coil is off-chip and is modelled as an inductor with its series loss (Q of 8).
+The transconductor, quad, ladders and tap switches form mixer_core, which is drawn common-centroid and signed off from its extracted layout (7502 um² and 431 fF of wiring capacitance in the extraction of the CI run, see Characteristics). The LO buffer is drawn too, its two chains as mirror images (4136 um² and 689 fF in the same run). The matching coil is off-chip and is modelled as an inductor with its series loss (Q of 8).
 
 ## Pins
 
@@ -61,19 +63,22 @@ The logic testbench (tests/logic/range_ctrl_tb.sv, `make logic`) checks each of 
 
 ## Characteristics
 
-The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, high R and C) and ff_hot (ff, 1.98 V, 85 C, low R and C). Unless a row says otherwise, a figure comes from the clean-clone CI run of this release (`bash .ci/run` on commit 7dd8e90, 2026-12-25 from 16:21 UTC, the CI run), in which every bench simulates mixer_core as extracted from its layout (wiring capacitance, no wire resistance) and the other cells from their schematics with estimated wire loads. Gain is the differential IF at the ADC load over the differential RF voltage at the port.
+The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, high R and C) and ff_hot (ff, 1.98 V, 85 C, low R and C). Unless a row says otherwise, a figure comes from the clean-clone CI run of this release (`bash .ci/run` on commit d3ef819, 2026-12-25 from 22:53 UTC, the CI run), in which every bench simulates mixer_core and lo_buffer as extracted from their layouts (wiring capacitance, no wire resistance) and the other cells from their schematics with estimated wire loads. In the Source column, "extracted" means both drawn cells. Gain is the differential IF at the ADC load over the differential RF voltage at the port.
 
 | Figure | Limit | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|---|
-| Conversion gain, high range (chain.gain_high_db) | at least 12 dB | 15.80 | 16.81 | 14.43 | extracted core |
-| Conversion gain, low range (chain.gain_low_db) | | 3.95 | 5.01 | 2.64 | extracted core |
-| Range step, high to low (chain.range_step_db) | 11.5 to 12.5 dB | 11.85 | 11.80 | 11.79 | extracted core |
+| Conversion gain, high range (chain.gain_high_db) | at least 12 dB | 15.74 | 16.72 | 14.38 | extracted |
+| Conversion gain, low range (chain.gain_low_db) | | 3.89 | 4.91 | 2.59 | extracted |
+| Range step, high to low (chain.range_step_db) | 11.5 to 12.5 dB | 11.85 | 11.80 | 11.80 | extracted |
 | Range step of the drawn core alone (core.range_step_db) | 11.5 to 12.5 dB | 11.94 | 11.95 | 11.85 | extracted core |
-| IF frequency (chain.if_freq_mhz) | 9.9 to 10.1 MHz | 10.00 | 10.00 | 10.00 | extracted core |
-| Power, LO running (chain.power_mw) | at most 16 mW at tt | 10.77 | 7.39 | 15.86 | extracted core |
-| Supply current, enable low, 0 dBm LO running (off.off_current_ua) | at most 10 uA | 0.004 uA | 0.0002 uA | 1.54 uA | extracted core |
-| Wake-up, enable rising to the IF within 0.5 dB of its settled gain (wake.wake_us) | at most 5 us | 1.52 us | 2.37 us | 0.99 us | extracted core |
-| Supply rejection, worst of 10 mismatch samples (supply.psrr_db) | at least 30 dB | 50.4 | | | extracted core |
+| IF frequency (chain.if_freq_mhz) | 9.9 to 10.1 MHz | 10.00 | 10.01 | 10.00 | extracted |
+| Power, LO running (chain.power_mw) | at most 16 mW at tt | 12.51 | 8.60 | 20.59 | extracted |
+| Supply current, enable low, 0 dBm LO running (off.off_current_ua) | at most 10 uA | 0.005 uA | 0.0006 uA | 1.81 uA | extracted |
+| Wake-up, enable rising to the IF within 0.5 dB of its settled gain (wake.wake_us) | at most 5 us | 1.52 us | 2.37 us | 0.99 us | extracted |
+| LO drive, worst duty-cycle error at 6 dB above, at and 6 dB below 0 dBm (lo_drive.duty_error_pct) | at most 2 % | 0.29 | 1.31 | 0.46 | extracted LO buffer |
+| LO drive, slowest 10 to 90 % edge at the same drives (lo_drive.edge_ps) | at most 60 ps | 46.2 | 59.0 | 43.0 | extracted LO buffer |
+| LO buffer power at 0 dBm (lo_drive.power_mw) | | 6.28 | 4.49 | 11.21 | extracted LO buffer |
+| Supply rejection, worst of 10 mismatch samples (supply.psrr_db) | at least 30 dB | 50.5 | | | extracted |
 | S11 at 2.44 GHz (s11.s11_db) | at most -6 dB | -30.0 | -18.9 | -22.9 | extracted core |
 | IF -3 dB bandwidth, high range (ifbw.bw_high_mhz) | at least 30 MHz | 136.9 | 109.7 | 173.5 | extracted core |
 | IF lower -3 dB edge, high range (model.block_edge_low_high_mhz) | | 1.48 | 1.21 | 1.87 | extracted core |
@@ -84,18 +89,18 @@ The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, high R and C) and 
 | DSB noise figure, estimate (noise.nf_dsb_db, stretch, see Noise) | at most 15 dB | 12.5 | 11.2 | 14.0 | extracted core |
 | IIP3, high range (model.iip3_dbm, stretch) | at least -15 dBm | -3.1 | -5.0 | -3.9 | model |
 | 1 dB compression, high range (model.p1db_dbm) | | -13.0 | -17.1 | -13.9 | model |
-| Low-range gain loss at -15 dBm against -40 dBm (compress.compression_low_db) | at most 1 dB | 0.52 | 1.11 | 0.79 | extracted core |
-| Model gain against the chain, high range (model.gain_error_db) | at most 1 dB | 0.30 | 0.12 | 0.37 | model and extracted core |
-| Model gain against the chain, low range (model.gain_error_low_db) | | 0.21 | 0.03 | 0.31 | model and extracted core |
-| Range control testbench, failed checks (logic.failures) | 0 | 0 of 22726 | | | RTL |
+| Low-range gain loss at -15 dBm against -40 dBm (compress.compression_low_db) | at most 1 dB | 0.49 | 1.01 | 0.77 | extracted |
+| Model gain against the chain, high range (model.gain_error_db) | at most 1 dB | 0.36 | 0.22 | 0.41 | model and extracted |
+| Model gain against the chain, low range (model.gain_error_low_db) | | 0.28 | 0.07 | 0.36 | model and extracted |
+| Range control testbench, failed checks (logic.failures) | 0 | 0 | | | RTL |
 | Range control reset test, unknown outputs (logic.unknown_outputs) | 0 | 0 | | | RTL |
 | Setup slack, slow and fast library corners, 5 % derate (flow.setup_slack_*_ns) | at least 0 ns | 4.38, 4.80 | | | routed range_ctrl |
 | Hold slack, slow and fast library corners, 5 % derate (flow.hold_slack_*_ns) | at least 0 ns | 0.256, 0.108 | | | routed range_ctrl |
 | Routing and antenna violations (flow.route_violations) | 0 | 0 | | | routed range_ctrl |
 
-The low-range compression row is the project's own. It misses by 0.11 dB at ss_cold, where the quad runs out of headroom at 1.62 V, and three recorded attempts did not close it (doc/failures/compression.md, compression_gm_reference.md and compression_quad_current.md), so it stands in signoff/pending as out of reach. The off-current and wake-up rows are the project's own for the enable pin (doc/power_down.md). At the crossing ss, 1.62 V, 85 C with high R and C the chain reads 16.33 dB of high-range gain, a range step of 11.88 dB and a 10.00 MHz IF (signoff/crossing.toml in the same run). The flow slacks are OpenSTA's on the routed range_ctrl at the sky130hd corners ss_100C_1v60 and ff_n40C_1v95, one corner loaded at a time, with a 50 MHz clock. The clock tree of the routed block reaches 26 flip-flops (the flow's clock-tree report in the same run).
+The low-range compression row is the project's own. It misses by 0.01 dB at ss_cold, where the quad runs out of headroom at 1.62 V, and three recorded attempts did not close it (doc/failures/compression.md, compression_gm_reference.md and compression_quad_current.md), so it stands in signoff/pending as out of reach. The off-current and wake-up rows are the project's own for the enable pin (doc/power_down.md). At the crossing ss, 1.62 V, 85 C with high R and C the chain reads 16.24 dB of high-range gain, a range step of 11.88 dB and a 10.01 MHz IF (signoff/crossing.toml in the same run). The flow slacks are OpenSTA's on the routed range_ctrl at the sky130hd corners ss_100C_1v60 and ff_n40C_1v95, one corner loaded at a time, with a 50 MHz clock. The clock tree of the routed block reaches 26 flip-flops (the flow's clock-tree report in the same run).
 
-The sections below name the run that made each figure. The curves come from a run on the third release's circuits, before the power-down switches were added to the bias and the LO buffer, and were not rerun for this release.
+The sections below name the run that made each figure. The curves come from a run on the third release's circuits, before the power-down switches were added to the bias and the LO buffer and before the LO buffer was repaired and drawn, and were not rerun for this release.
 
 ## Curves
 
@@ -138,19 +143,33 @@ With 20 mV of ripple on vdd, the LO running and no RF, the rejection to the diff
 
 ## Mismatch
 
-Over 10 fixed-seed mismatch samples at tt (the CI run, step bench with the taps held), the range step reads 11.79 to 11.92 dB and the high-range gain 15.02 to 17.28 dB. The worst supply rejection of the same samples is 50.4 dB. In the third release's run, which took the samples on the chain bench, the untrimmed differential IF offset was at most 12.1 mV (chain.if_offset_mv, high range, sample 4); the step bench does not print it. The offset has no limit. Gain error and offset are untrimmed.
+Over 10 fixed-seed mismatch samples at tt (the CI run, step bench with the taps held), the range step reads 11.79 to 11.93 dB and the high-range gain 14.96 to 17.23 dB. The worst supply rejection of the same samples is 50.5 dB. The untrimmed differential IF offset is at most 12.4 mV (step.if_offset_mv, high range, sample 3). The offset has no limit. On the same samples the quad gate lines read 50.05 to 51.57 % duty cycle at 0 dBm (step.lo_duty_p_pct), and the LO at the RF port -87.0 to -75.3 dBm differential (step.lo_leak_dbm). Gain error and offset are untrimmed.
+
+## LO drive
+
+The LO buffer is specified for the 0 dBm LO and holds the quad's switching with the LO 6 dB below it at every corner, so a board or an on-chip LO distribution may lose up to 6 dB. In the CI run the quad gate lines keep a duty cycle of 50 +/- 1.31 % and 10 to 90 % edges of at most 59.0 ps at 6 dB above, at and 6 dB below 0 dBm (lo_drive rows, extracted LO buffer into its quad and LO lines). The whole chain at ss_cold, run by `make lo-sweep` (doc/lo_sweep.md, both drawn cells extracted), gives:
+
+| LO below 0 dBm (dB) | Duty cycle, p line (%) | Rise and fall, p line (ps) | High-range gain (dB) |
+|---|---|---|---|
+| 0 | 51.74 | 61.45, 51.30 | 16.71 |
+| 2 | 51.64 | 61.47, 51.37 | 16.70 |
+| 4 | 51.93 | 61.42, 51.30 | 16.72 |
+| 6 | 50.93 | 61.17, 51.33 | 16.68 |
+| 8 | does not switch | | -63.02 |
+
+Note that the chain's rise at ss_cold reads 61.4 ps, over the 60 ps of the lo_drive row, partly because of the chain's 7 ps maximum time step (doc/failures/lo_buffer_drive_margin.md). At ss_cold the margin ends between 7 and 8 dB low, and the 6 dB margin holds down to a supply of 1.58 V (schematic, before the trim for the layout).
 
 ## Power
 
 | Block | Power at tt |
 |---|---|
-| LO buffer | 4.55 mW |
-| mixer_core (transconductor, bleeders, quad, ladders, tap drivers) | 3.35 mW |
+| LO buffer | 6.31 mW |
+| mixer_core (transconductor, bleeders, quad, ladders, tap drivers) | 3.33 mW |
 | bias (beta multiplier, gm reference, replica, follower currents, vcm) | 1.77 mW |
 | followers | 1.10 mW |
-| Total | 10.77 mW |
+| Total | 12.50 mW |
 
-The powers come from supply ammeters in circuits/top.spice, averaged over 100 ns with the LO running and a -40 dBm tone in the high range (`signoff sim benches/datasheet.toml power --corner tt`, the command of `make power`, benches/power.sp, tt, extracted core, 2026-12-25 from 15:30 UTC, on this release's circuits). The third release's run read 4.56 mW for the LO buffer and the same figures for the other blocks. The bias row holds the follower bias currents, which the bias block draws from vdd.
+The powers come from supply ammeters in circuits/top.spice, averaged over 100 ns with the LO running and a -40 dBm tone in the high range (`signoff sim benches/datasheet.toml power --corner tt`, the command of `make power`, benches/power.sp, tt, mixer_core and lo_buffer extracted, 2026-12-25 from 22:44 UTC, on this release's circuits). The fourth release's buffer read 4.55 mW in the same bench. The repaired buffer's wider stage 1 and its two added stages hold the drive margin (LO drive), and its drawn wiring adds about 1 mW, so it is over the LO buffer's budget of 5.5 mW, which signoff/pending lists. The mixer's power row (at most 16 mW at tt) still holds. The bias row holds the follower bias currents, which the bias block draws from vdd.
 
 ## Noise
 
@@ -183,13 +202,14 @@ The model bench (benches/model/run.py, `make model` at tt) derives the parameter
 | SupplyPRe, SupplyPIm | vdd to if_p at 10 MHz | 0.976, -0.061 | 0.891, -0.113 | 1.059, 0.006 | AC on vdd |
 | SupplyNRe, SupplyNIm | vdd to if_n at 10 MHz | 0.976, -0.061 | 0.891, -0.113 | 1.059, 0.006 | AC on vdd |
 
-The poles are placed so that the model's -3 dB edges, referred to its 10 MHz gain, fall on the block's. Every parameter of the table comes from the model bench in the CI run (see Characteristics), whose chain transient starts from the state that the LO sets up. The model's checks in the same run are:
+The poles are placed so that the model's -3 dB edges, referred to its 10 MHz gain, fall on the block's. The wake time (WakeUs) comes from the wake bench's bias and LO buffer parts at the same corner, run by the model bench; the model holds its IF at zero for that long after enable rises, and its filters then restart from rest. Every parameter of the table comes from the model bench in the CI run (see Characteristics), whose chain transient starts from the state that the LO sets up. The model's checks in the same run are:
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| Gain, high range: model, chain transient (dB) | 16.11, 15.81 | 16.93, 16.81 | 14.80, 14.43 |
-| Gain, low range: model, chain transient (dB) | 4.18, 3.97 | 4.97, 5.01 | 2.95, 2.64 |
-| Product of the block parameters against the chain, high range (dB) | 0.30 | 0.13 | 0.37 |
+| Gain, high range: model, chain transient (dB) | 16.11, 15.75 | 16.93, 16.71 | 14.80, 14.39 |
+| Gain, low range: model, chain transient (dB) | 4.18, 3.90 | 4.97, 4.90 | 2.95, 2.60 |
+| Product of the block parameters against the chain, high range (dB) | 0.37 | 0.23 | 0.41 |
+| Wake time, the later of the bias and the LO buffer (us) | 1.42 | 2.25 | 0.89 |
 | IIP3: model two-tone run, from Gm and Gm3 (dBm) | -3.14, -2.86 | -5.00, -4.79 | -3.87, -3.63 |
 | 1 dB compression, high range: model, large-signal run (dBm) | -13.01, -13.02 | -17.09, -17.09 | -13.94, -13.95 |
 | Supply rejection: model, AC (dB) | 82.9, 82.9 | 81.8, 81.8 | 84.5, 84.5 |

@@ -22,27 +22,27 @@ A low pulse on enable shorter than a clock cycle is never missed, because enable
 
 ## Figures
 
-The figures below come from `signoff sim signoff/mixer.toml off wake --corner tt,ss_cold,ff_hot` on this release's circuits, with mixer_core extracted from its layout and the other cells from their schematics. The off current is averaged over the last 24 LO periods of a 20 ns transient with enable low and the 0 dBm LO applied (benches/off.sp). An operating point is not used, because it would leave the LO buffer's clamp untested.
+The figures below come from the clean-clone CI run of the fifth release (`bash .ci/run` on d3ef819), with mixer_core and lo_buffer extracted from their layouts and the other cells from their schematics. The off current is averaged over the last 24 LO periods of a 20 ns transient with enable low and the 0 dBm LO applied (benches/off.sp). An operating point is not used, because it would leave the LO buffer's clamp untested.
 
 | Corner | Off current, whole mixer | LO buffer | Bias | Followers | Core |
 |---|---|---|---|---|---|
-| tt | 0.004 uA | 0.004 uA | 0.0001 uA | 0.0002 uA | 0.0001 uA |
-| ss_cold | 0.0002 uA | 0.0000 uA | 0.0001 uA | 0.0001 uA | 0.0000 uA |
-| ff_hot | 1.54 uA | 1.54 uA | 0.001 uA | 0.001 uA | 0.0005 uA |
+| tt | 0.005 uA | 0.005 uA | 0.0001 uA | 0.0002 uA | 0.0001 uA |
+| ss_cold | 0.0006 uA | 0.0003 uA | 0.0001 uA | 0.0001 uA | 0.0000 uA |
+| ff_hot | 1.81 uA | 1.81 uA | 0.001 uA | 0.001 uA | 0.0005 uA |
 
-At ff_hot almost all of the off current is the leakage of the LO buffer's stage-3 pfets, which are off with the whole supply across them.
+At ff_hot almost all of the off current is the leakage of the LO buffer's pfets that rest off with the whole supply across them.
 
 The wake-up time is split into two runs (benches/wake.sp), because one run from enable to a settled IF takes several microseconds of LO switching. The bias wakes without the LO, and each of vb_rf, vb_bleed, vcm and the tail current of a follower is awake at its last entry into a band of 1 % around its enabled operating point. The LO buffer wakes with the LO running, and it is awake at the end of the last LO period in which the quad gates' differential voltage averages more than 4 % of the supply or either gate line misses 20 % or 80 % of the supply. The chain then runs from the enabled operating point with the ladders and the follower inputs at vdd, which is their off state, and it is awake at the end of the first 100 ns window after which every window is within 0.5 dB of the last one's gain. The wake-up time is the later of the bias and the LO buffer, plus the chain.
 
 | Corner | Bias | LO buffer | Chain | Wake-up (wake_up row, at most 5 us) |
 |---|---|---|---|---|
-| tt | 1.42 us | 1.2 ns | 0.10 us | 1.52 us |
-| ss_cold | 2.25 us | 2.5 ns | 0.12 us | 2.37 us |
-| ff_hot | 0.89 us | 1.2 ns | 0.10 us | 0.99 us |
+| tt | 1.42 us | 3.3 ns | 0.10 us | 1.52 us |
+| ss_cold | 2.25 us | 4.1 ns | 0.12 us | 2.37 us |
+| ff_hot | 0.89 us | 3.3 ns | 0.10 us | 0.99 us |
 
 The slowest output of the bias is vb_bleed at ss_cold and ff_hot, the replica loop that follows the gm reference, and vcm at tt.
 
-One whole wake-up run at each corner (`make wake-whole`, benches/wake_whole.sp) starts in the off state with the LO and the -40 dBm tone applied, raises enable at 20 ns and runs 4 us. Its IF is awake by the same 0.5 dB rule as the chain part above. The split figures of the wake_up row bound the whole run from above at every corner, because the bias part waits for a 1 % band that the IF does not need.
+One whole wake-up run at each corner of the fourth release's circuits, before the LO buffer was repaired and drawn, and not rerun since (`make wake-whole`, benches/wake_whole.sp), starts in the off state with the LO and the -40 dBm tone applied, raises enable at 20 ns and runs 4 us. Its IF is awake by the same 0.5 dB rule as the chain part above. The split figures of the wake_up row bound the whole run from above at every corner, because the bias part waits for a 1 % band that the IF does not need.
 
 | Corner | Whole run, enable rise to a settled IF | Split figure (wake_up row) | Settled gain of the whole run |
 |---|---|---|---|

@@ -127,3 +127,25 @@ Same-host comparisons of the changed jobs:
 | logic (testbench and reset test) | about 220 s | about 10 s | earlier |
 
 The aim of at most 20 minutes of wall time on 8 cores was met on the earlier host by the first CI run of this release (1195 s) and is not met on the slower host (2652 s). There the four chain runs alone take up to 2565 s, and the other jobs add up to 10697 s, 2674 s on each of the other four cores, so both halves would have to shrink. The chain is the longest single job, and it cannot be shortened without shortening the range control's counts that its windows follow. About a third of its time goes to the co-simulation: any event-driven XSPICE instance makes ngspice 45 take about 1.3 times the steps and reject one in four (doc/failures/chain_time_out.md). A deck that replayed the range control's outputs, from a run of the same RTL with the same stimulus, would save that third, but it would no longer show the logic acting in the run, so the chain keeps the co-simulation. The aim stays open for the next release on this host.
+
+## Fifth release on one host
+
+Both runs below were made on the same host, an AMD EPYC of family 25 with 8 cores (lscpu's model name is "AMD EPYC"), from a clean clone with an empty HOME. The fourth release's run is `bash .ci/run` on 0f071b8, pinned to 6 of the 8 cores (taskset -c 0-5) while other work used the remaining two; each job runs on one thread, so its thread time holds, and the wall time is that of 6 cores. This release's run is `bash .ci/run` on d3ef819, on all 8 cores with nothing else running. Thread times come from scripts/job_times.sh.
+
+| Job | Runs | Fourth release, s each | This release, s each | Fourth release, s in all | This release, s in all |
+|---|---|---|---|---|---|
+| chain (mixer) | 3 | 665 to 879 | 845 to 1221 | 2342 | 3065 |
+| step | 10 | 120 to 127 | 179 to 198 | 1230 | 1880 |
+| model | 3 | 313 to 329 | 359 to 363 | 960 | 1081 |
+| supply | 10 | 56 to 86 | 88 to 93 | 655 | 902 |
+| chain (crossing) | 1 | 685 | 722 | 685 | 722 |
+| compress | 3 | 101 to 113 | 155 to 163 | 323 | 479 |
+| wake | 3 | 78 to 95 | 106 to 113 | 263 | 330 |
+| lo_drive (mixer and lo_buffer) | 6 | new | 21 | | 126 |
+| every other job | | | | 411 | 361 |
+| All jobs | | | | 6869 s (114.5 thread-minutes) | 8946 s (149.1 thread-minutes) |
+| Wall time of `make test` | | | | 1107 s on 6 cores | 1285 s on 8 cores |
+
+The sign-off costs 30 % more thread time than the fourth release's. The new benches take little of it (126 s of lo_drive runs and a few seconds of the LO buffer's DRC, LVS and extraction). The rest is the drawn LO buffer in every whole-chain transient: its stage 1 is five times as wide, it has two more stages, and it is simulated extracted, with 106 devices and 689 fF of wiring in place of its schematic's 36 devices. Every bench that runs the LO (chain, step, supply, compress, wake, model) got 13 to 56 % slower. Before its header, foot and clamp were drawn in wider fingers the drawn buffer had 186 devices, and the first clean-clone CI run of this release (aa3cbc7) took 186.6 thread-minutes and 1600 s, with the chain at up to 1518 s.
+
+The chain is still the longest job, at up to 1221 s here. The same deck took 2565 s on the slower family-23 host in the fourth release, against 879 s here, so this release's chain would take about 59 minutes there, and its time-out in signoff/mixer.toml and signoff/crossing.toml was raised from 60 to 90 minutes. No figure or limit depends on it. At the same ratio the whole `make test` would take about 433 thread-minutes there, inside the CI limit of two hours on 8 cores.
