@@ -123,13 +123,13 @@ The schematic's sizes did not hold the margin extracted. At ss_cold the duty cyc
 
 Note that the centre found this way is narrow. A light stage's trip point moves by a few millivolts with mismatch, so the weak-drive duty cycle of a single sample can leave the +/- 2 % band. No mismatch run of the LO buffer was made.
 
-The figures of the kept form come from `signoff run signoff/lo_buffer.toml` (lo_drive, buffer extracted, with the core's 6 fF of LO wiring on each line) and `signoff sim signoff/mixer.toml off wake --corner tt,ss_cold,ff_hot` (mixer_core and lo_buffer extracted):
+The figures of the kept form come from the clean-clone CI run of d3ef819: `signoff run signoff/lo_buffer.toml` (lo_drive, buffer extracted, with the core's 6 fF of LO wiring on each line) and the off and wake benches of `signoff run signoff/mixer.toml` (mixer_core and lo_buffer extracted):
 
 | Corner | Duty, 6 dB high / 0 dBm / 6 dB low (%) | Slowest rise / fall (ps) | Buffer power at 0 dBm (mW) | Off current (uA) | Wake-up (us) |
 |---|---|---|---|---|---|
 | tt | 49.85 / 50.27 / 50.29 | 46.2 / 43.4 | 6.28 | 0.005 | 1.52 |
-| ss_cold | 48.70 / 51.30 / 50.47 | 59.0 / 50.6 | 4.49 | 0.0007 | 2.37 |
-| ff_hot | 49.77 / 50.20 / 50.46 | 43.0 / 42.5 | 11.20 | 1.82 | 0.99 |
+| ss_cold | 48.71 / 51.31 / 50.54 | 59.0 / 50.6 | 4.49 | 0.0006 | 2.37 |
+| ff_hot | 49.77 / 50.20 / 50.46 | 43.0 / 42.5 | 11.21 | 1.81 | 0.99 |
 
 The figures are those of the p line, and the n line agrees within 0.07 %. The slowest edge at ss_cold, 59.0 ps, leaves only 1 ps to the limit. A 14/50 um output stage gained 1.6 ps for 0.2 mW and moved the duty cycle by 0.5 %, so it was not kept. The whole chain at ss_cold (doc/lo_sweep.md) reads 61.4 ps rise at the gate lines, of which about 1.6 ps comes from its 7 ps maximum time step (lo_drive with a 7 ps step read 58.5 ps where the 1 ps step read 56.9 ps, before the core's wiring was added), so the chain and the bench agree within about 1 ps.
 
