@@ -73,7 +73,7 @@ The LO buffer switches the quad with the LO 6 dB below its 0 dBm nominal at ever
 | 6 | 50.93 | 61.17, 51.33 | 16.68 |
 | 8 | does not switch | | -63.02 |
 
-In the chain the rise reads 61.4 ps, over the 60 ps that the lo_drive row holds in the block bench (59.0 ps). About 1.6 ps of that comes from the chain's 7 ps maximum time step, so the two agree within about 1 ps, and the edge margin at ss_cold is thin. The buffer draws 6.28 mW at tt (lo_drive), over its budget of 5.5 mW, which signoff/pending lists. The LO that leaks out of the RF port at tt reads -81.5 dBm differential without mismatch (`signoff sim signoff/mixer.toml step --corner tt --samples 0`), against -81.7 dBm with the fourth release's buffer, and -87.0 to -75.3 dBm over the 10 mismatch samples of the CI run (step.lo_leak_dbm). doc/failures/lo_buffer_drive_margin.md records the failure, each remedy tried, the trim on the extracted layout and where the buffer breaks past its nominal drive and supply.
+Below the lowest specified supply the margin ends at once: at ss, -40 C and 1.60 V the extracted buffer no longer switches 6 dB low. In the chain the rise reads 61.4 ps, over the 60 ps that the lo_drive row holds in the block bench (59.0 ps). About 1.6 ps of that comes from the chain's 7 ps maximum time step, so the two agree within about 1 ps, and the edge margin at ss_cold is thin. The buffer draws 6.28 mW at tt (lo_drive), over its budget of 5.5 mW, which signoff/pending lists. The LO that leaks out of the RF port at tt reads -81.5 dBm differential without mismatch (`signoff sim signoff/mixer.toml step --corner tt --samples 0`), against -81.7 dBm with the fourth release's buffer, and -87.0 to -75.3 dBm over the 10 mismatch samples of the CI run (step.lo_leak_dbm). doc/failures/lo_buffer_drive_margin.md records the failure, each remedy tried, the trim on the extracted layout and where the buffer breaks past its nominal drive and supply.
 
 ### Mismatch
 

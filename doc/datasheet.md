@@ -157,7 +157,7 @@ The LO buffer is specified for the 0 dBm LO and holds the quad's switching with 
 | 6 | 50.93 | 61.17, 51.33 | 16.68 |
 | 8 | does not switch | | -63.02 |
 
-Note that the chain's rise at ss_cold reads 61.4 ps, over the 60 ps of the lo_drive row, partly because of the chain's 7 ps maximum time step (doc/failures/lo_buffer_drive_margin.md). At ss_cold the margin ends between 7 and 8 dB low, and the 6 dB margin holds down to a supply of 1.58 V (schematic, before the trim for the layout).
+Note that the chain's rise at ss_cold reads 61.4 ps, over the 60 ps of the lo_drive row, partly because of the chain's 7 ps maximum time step (doc/failures/lo_buffer_drive_margin.md). At ss_cold the margin ends between 7 and 8 dB low. Below the lowest specified supply it ends at once: on the extracted buffer at ss and -40 C the 6 dB-low case stops switching at 1.60 V, and the 0 dBm rise reaches 60.7 ps there (doc/failures/lo_buffer_drive_margin.md).
 
 ## Power
 

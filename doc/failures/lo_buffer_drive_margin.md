@@ -133,4 +133,15 @@ The figures of the kept form come from the clean-clone CI run of d3ef819: `signo
 
 The figures are those of the p line, and the n line agrees within 0.07 %. The slowest edge at ss_cold, 59.0 ps, leaves only 1 ps to the limit. A 14/50 um output stage gained 1.6 ps for 0.2 mW and moved the duty cycle by 0.5 %, so it was not kept. The whole chain at ss_cold (doc/lo_sweep.md) reads 61.4 ps rise at the gate lines, of which about 1.6 ps comes from its 7 ps maximum time step (lo_drive with a 7 ps step read 58.5 ps where the 1 ps step read 56.9 ps, before the core's wiring was added), so the chain and the bench agree within about 1 ps.
 
+Past its nominal supply the drawn buffer has no margin left. lo_drive at ss and -40 C on the extracted buffer (`signoff sim signoff/lo_buffer.toml lo_drive --corner ss_cold --at vdd=1.6,1.58,1.55,1.52`) read:
+
+| Supply (V) | 6 dB high (%) | 0 dBm (%) | 6 dB low | Rise at 0 dBm (ps) |
+|---|---|---|---|---|
+| 1.60 | 48.44 | 51.28 | no switching through 10 and 90 % | 60.7 |
+| 1.58 | 48.12 | 51.21 | no switching | 62.5 |
+| 1.55 | 47.53 | 50.98 | no switching | 65.3 |
+| 1.52 | 46.84 | 50.71 | no switching | 68.4 |
+
+So the 6 dB margin breaks between 1.62 and 1.60 V, and the 0 dBm edge passes 60 ps there too, where the schematic held 6 dB low down to 1.58 V. The buffer meets its rows at the specification's lowest supply and not below it.
+
 The extracted buffer draws 6.28 mW at tt, against 5.20 mW for its schematic, because the extracted wiring on its switching nodes adds about 1 mW at 2.43 GHz. That is over the 5.5 mW budget, and it is listed in signoff/pending. The mixer's power row (at most 16 mW at tt) still holds.
