@@ -116,7 +116,7 @@ layout:
 	$(MAGIC) layout/lo_buffer.tcl
 
 # draw a cell only where its GDS is missing or older than its script
-build/layout/%.gds: layout/%.tcl
+build/layout/%.gds: layout/%.tcl layout/draw.tcl
 	$(MAGIC) $<
 
 # redraw the committed pictures of the drawn cells, outside CI

@@ -5,7 +5,6 @@ LO drive margin of the LO buffer into the quad
 * The quad carries its share of the transconductor's current from a held ladder level, so its common
 * sources follow the higher gate as they do in the chain.
 .param f_lo=2.43e9 a_lo_nominal=0.447 level_db=0 quad_ma=0.35 ladder_drop=0.3
-
 .param t_stop=12n periods=8
 .csparam f_lo={f_lo} t_stop={t_stop} periods={periods} supply_v={vdd}
 

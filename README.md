@@ -133,7 +133,7 @@ To power the mixer down, pull enable low. The LO may keep running. settling rise
 | bias | circuits/bias.spice, circuits/gm_ref.spice | beta multiplier with start-up, gm reference loop for vb_rf, replica loop for vb_bleed, follower currents, buffered vcm, and the off switches of every loop |
 | range_ctrl | rtl/range_ctrl.sv | synchronisers, decoder, make-before-break, settling and wake counters |
 | mixer_top | circuits/top.spice | the cells above with estimated wire loads outside the drawn core |
-| mixer_core layout | layout/mixer_core.tcl | Magic script that places the kit's device generators and wires them; `make layout` writes build/layout/mixer_core.gds |
+| mixer_core layout | layout/mixer_core.tcl | Magic script that places the kit's device generators and wires them with the helpers of layout/draw.tcl; `make layout` writes build/layout/mixer_core.gds |
 | lo_buffer layout | layout/lo_buffer.tcl | Magic script in the same style, the two chains as mirror images; `make layout` writes build/layout/lo_buffer.gds |
 | model | model/mixer.sv | real-number SystemVerilog model of the chain, with parameters from benches/model/run.py |
 | range_ctrl flow | flow/ | the kit's stock OpenROAD flow on sky130hd, run by flow/run.sh |
