@@ -6,7 +6,7 @@ VVP := build/range_ctrl.vvp
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUTS := build/layout/mixer_core.gds build/layout/lo_buffer.gds
 
-.PHONY: all rtl chain model two-tone power wake-whole step-ac lo-sweep test measure signoff release preroll crossings curves layout layout-png clean logic reset-test flow
+.PHONY: all rtl chain model two-tone power wake-whole step-ac mismatch-sample lo-sweep test measure signoff release preroll crossings curves layout layout-png clean logic reset-test flow
 
 all: rtl
 
@@ -40,6 +40,12 @@ wake-whole: $(LAYOUTS)
 # the range step over mismatch from the frozen quad's AC, outside CI, recorded in doc/signoff_cost.md
 step-ac: $(LAYOUTS)
 	$(SIGNOFF) sim benches/step_ac.toml step_ac --corner tt --samples 10 --out build/step_ac
+
+# the step bench and the frozen quad's gain on one mismatch sample of the sign-off's draw, outside CI
+SAMPLE ?= 81
+CORNER ?= ss_cold
+mismatch-sample: $(LAYOUTS)
+	MISMATCH_SAMPLE=$(SAMPLE) $(SIGNOFF) sim benches/mismatch_sample.toml chain_sample ac_sample --corner $(CORNER) -j 2 --out build/mismatch_sample
 
 # the chain at ss_cold with the LO 0 to 8 dB below 0 dBm, outside CI, recorded in doc/lo_sweep.md
 lo-sweep: $(LAYOUTS)
