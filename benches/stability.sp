@@ -58,13 +58,13 @@ echo "pm_neg_deg = $&margin_neg"
 
 * check that the bias block left its zero-current state
 * A bias block at zero current would read every loop below unity, so below half the lowest design
-* current (17 uA at ss_cold) the run prints no vcm or bias margin.
+* current (18.8 uA at ss_cold) the run prints no vcm or bias margin.
 op
-let running_ref = v(xmif.xpath.xbias.deg)/2006
+let running_ref = v(xmif.xpath.xbias.deg)/4792
 echo "stability: reference current $&running_ref A"
 set op_plot = $curplot
 setplot const
-let bias_running = {$op_plot}.running_ref gt 8.5e-6
+let bias_running = {$op_plot}.running_ref gt 9.4e-6
 
 * Each run drives one probe of the bias block in xmif. The follower probes still drive xpos and xneg,
 * which share only the ideal supply with xmif. The loop gain is T = -v(after)/v(before) across the probe.

@@ -34,9 +34,9 @@ save v(ramp_mark)
 echo "startup: ramp and 20 us of settling"
 run
 
-* read the reference current on the 2.0 kohm degeneration resistor
+* read the reference current on the 4.8 kohm degeneration resistor
 let ramp_end = v(ramp_mark)[0]*1e-6
-let iref = v(xmif.xpath.xbias.deg)/2006
+let iref = v(xmif.xpath.xbias.deg)/4792
 
 * settle each output to 5 % of its final value
 * The quad currents are read as the drops across their ladders, which return to vdd. A voltage that
@@ -87,8 +87,8 @@ set extreme_names = ( settle_ref settle_ib_p settle_ib_n settle_quad_p settle_qu
 let settle = extreme_max
 echo "startup: ramp ends at $&ramp_end s, final reference current $&final_ref A"
 
-* fail a bias that stays below half its lowest design current (17 uA at ss_cold)
-if final_ref lt 8.5e-6
+* fail a bias that stays below half its lowest design current (18.8 uA at ss_cold)
+if final_ref lt 9.4e-6
   echo "startup: the bias did not start"
   let settle = (time[length(time)-1] - ramp_end)*1e6 + 0*settle
 end

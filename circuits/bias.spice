@@ -12,21 +12,24 @@
 .param gm_w=60 gm_l=0.15 bleed_w=40 bleed_l=0.5 quad_w=20 quad_l=0.15
 
 * beta multiplier, diode
-* 2 units of 1.5 um: 32 uA at tt
-xm1a vbeta vbeta vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xm1b vbeta vbeta vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+* 2 units of 2/2 um: 32 uA at tt
+* Long units and 153 mV on the resistor (99 mV at ss_cold) hold the current's mismatch spread to 5 % sigma
+* at ss_cold. Minimum-length units with 37 mV there spread it by 23 % and halved it on about one sample in
+* 300, and the gm reference then ran away and starved the quad.
+xm1a vbeta vbeta vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xm1b vbeta vbeta vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * beta multiplier, K = 4
-xm2a pbias vbeta deg vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xm2b pbias vbeta deg vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xm2c pbias vbeta deg vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xm2d pbias vbeta deg vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xm2e pbias vbeta deg vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xm2f pbias vbeta deg vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xm2g pbias vbeta deg vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xm2h pbias vbeta deg vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-* 2.0 kohm, 32 uA at tt
-xrdeg deg vss vss sky130_fd_pr__res_high_po w=1.41 l=7.5
+xm2a pbias vbeta deg vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xm2b pbias vbeta deg vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xm2c pbias vbeta deg vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xm2d pbias vbeta deg vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xm2e pbias vbeta deg vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xm2f pbias vbeta deg vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xm2g pbias vbeta deg vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xm2h pbias vbeta deg vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* 4.8 kohm, 32 uA at tt
+xrdeg deg vss vss sky130_fd_pr__res_high_po w=1.41 l=19.6
 
 * pmos mirror
 xm3 pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
@@ -44,7 +47,7 @@ xcvbrf vb_rf vss sky130_fd_pr__cap_mim_m3_1 w=40 l=40
 * the loop carries several times the pull-up current. Do not move the injector between pbias and vbeta,
 * because it would tie the two nodes together and can hold the loop near zero current at ss_cold.
 xsu1 su enb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xsu2 su vbeta vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xsu2 su vbeta vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xsu3 pbias su vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * transconductor bias, gm held at 4.5 / (4 R_unit) of the ladder's poly
