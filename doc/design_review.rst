@@ -523,3 +523,10 @@ doc/failures/lo_buffer_drive_margin.md.
      - Beta multiplier on 2/2 um units with 4.8 kohm.
      - gain_high_mismatch_cold, 100 samples at ss_cold.
      - covered
+   * - M2
+     - A reset after enable rises ends the wake count, and with enable high from power-up none
+       runs, so settling can fall before the mixer is awake.
+     - medium
+     - Documents: release rst_n before raising enable.
+     - Logic bench. No chain run.
+     - documented

@@ -111,16 +111,16 @@ make test
 | sel_high, sel_low | input | range select, CMOS, asynchronous |
 | clk, rst_n | input | control clock (50 MHz at most) and asynchronous reset |
 | enable | input | power-down, active high, CMOS, asynchronous; low turns every block off while the LO may keep running |
-| settling | output | high for 32 clock cycles after reset and after a range change, and from enable falling to 160 cycles after it rises |
+| settling | output | high for 32 clock cycles after reset and after a range change, and from enable falling to 160 cycles after it rises. A reset ends that count and leaves only its own 32 cycles. |
 | vdd, vss | supply | 1.62 to 1.98 V |
 
 ## Operation
 
 After reset the range control selects the high range. It synchronises the select pins, takes 10 as the high range and 01 as the low range, and holds the present range on 00 and 11. A change turns the new tap on one clock cycle before the old tap turns off, and the tap drivers turn a switch on faster than off, so even an asynchronous reset never leaves both taps open. A range change steps the ladder's common mode by about 0.2 V, which the coupling capacitors pass to the follower inputs, so settling is held high for 32 cycles (0.64 us at 50 MHz) after reset and after every change. You should ignore the IF while settling is high.
 
-A stopped LO leaves each LO chain at its trip point or at a rail, and the quad may then carry almost no current. After you restart the LO, apply a reset or write the range again before you use the IF.
+A stopped LO leaves each LO chain at its trip point or at a rail, and the quad may then carry almost no current. After you restart the LO, apply a reset or write the range again, with enable low or after the wake-up, before you use the IF.
 
-To power the mixer down, pull enable low. The LO may keep running. settling rises at once without a clock, the bias, the followers, the core and the LO buffer rest at the rails, and the range control keeps its range. To wake the mixer, raise enable and wait for settling to fall, which takes 160 clock cycles (3.2 us at 50 MHz) after the range control has synchronised the rise. The mixer itself is awake within 2.4 us at every corner. doc/power_down.md describes the off state, the wake-up and how both are measured.
+To power the mixer down, pull enable low. The LO may keep running. settling rises at once without a clock, the bias, the followers, the core and the LO buffer rest at the rails, and the range control keeps its range. To wake the mixer, raise enable and wait for settling to fall, which takes 160 clock cycles (3.2 us at 50 MHz) after the range control has synchronised the rise. The mixer itself is awake within 2.4 us at every corner, so you can use the IF as soon as settling is low. This holds only when no reset follows the rise of enable. A reset during the wake count ends it, and settling can then fall before the mixer is awake, so release rst_n before you raise enable. At power-up, hold enable low until rst_n is released, because with enable high from power-up no wake count runs and settling falls 34 clock edges after rst_n is released, which can be before the bias has started. doc/power_down.md describes the off state, the wake-up and how both are measured.
 
 ## Blocks
 

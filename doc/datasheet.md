@@ -27,7 +27,7 @@ The transconductor, quad, ladders and tap switches form mixer_core, which is dra
 | sel_high, sel_low | input | range select, CMOS, asynchronous |
 | clk, rst_n | input | control clock (50 MHz at most) and asynchronous reset, active low |
 | enable | input | power-down, active high, CMOS, asynchronous; low turns every block off while the LO may keep running |
-| settling | output | high for 32 clock cycles after reset and after a range change, and from enable falling to 160 cycles after it rises |
+| settling | output | high for 32 clock cycles after reset and after a range change, and from enable falling to 160 cycles after it rises. A reset ends that count and leaves only its own 32 cycles. |
 | vdd, vss | supply | 1.62 to 1.98 V |
 
 ## Operating conditions
@@ -55,11 +55,11 @@ After reset the high range is selected and settling is high. The select pins are
 | settling after reset or a change | exactly 32 rising edges of clk, restarted by a further change |
 | coupling time constant | 0.10 us at tt, 0.13 us at ss_cold, so 32 cycles at 50 MHz hold settling for five to six time constants |
 | enable falling to settling high | no clock needed (the enable synchroniser is cleared and the wake flag set directly) |
-| enable rising to settling low | 2 rising edges of clk (synchroniser), then 160 cycles (3.2 us at 50 MHz) |
+| enable rising to settling low | 2 rising edges of clk (synchroniser), then 160 cycles (3.2 us at 50 MHz), ended by a reset, which leaves its own 32 cycles |
 
-To power the mixer down, pull enable low. The LO may keep running. The bias block pulls every loop node to a rail and stops the follower currents, the core's gate bias and bleeders turn off so that the ladders rest at vdd, and each LO chain's first stage is cut from both rails with its gate clamped to vss, so every later stage rests at a rail. The range control keeps its range and raises settling at once. When enable rises, the start-up circuit restarts the bias from its zero-current state, and the mixer is awake within 2.4 us at every corner (Characteristics). settling falls 160 cycles after the synchronised rise, which covers the wake-up with margin, so you can use the IF as soon as settling is low. A low pulse on enable shorter than a clock cycle still raises settling for the whole count.
+To power the mixer down, pull enable low. The LO may keep running. The bias block pulls every loop node to a rail and stops the follower currents, the core's gate bias and bleeders turn off so that the ladders rest at vdd, and each LO chain's first stage is cut from both rails with its gate clamped to vss, so every later stage rests at a rail. The range control keeps its range and raises settling at once. When enable rises, the start-up circuit restarts the bias from its zero-current state, and the mixer is awake within 2.4 us at every corner (Characteristics). settling falls 160 cycles after the synchronised rise, which covers the wake-up with margin, so you can use the IF as soon as settling is low. This holds only when no reset follows the rise of enable. A reset during the wake count ends it, and settling can then fall before the mixer is awake, so release rst_n before you raise enable. At power-up, hold enable low until rst_n is released, because with enable high from power-up no wake count runs and settling falls 34 clock edges after rst_n is released, which can be before the bias has started. A low pulse on enable shorter than a clock cycle still raises settling for the whole count.
 
-The logic testbench (tests/logic/range_ctrl_tb.sv, `make logic`) checks each of these rows and that neither tap is ever off together with the other, with the model's IF stepping 12.04 dB between the ranges. If the LO is stopped and restarted, apply a reset or write the range again before you use the IF, because a stopped LO buffer rests at its trip point or at a rail and the quad then carries almost no current.
+The logic testbench (tests/logic/range_ctrl_tb.sv, `make logic`) checks each of these rows and that neither tap is ever off together with the other, with the model's IF stepping 12.04 dB between the ranges. If the LO is stopped and restarted, apply a reset or write the range again, with enable low or after the wake-up, before you use the IF, because a stopped LO buffer rests at its trip point or at a rail and the quad then carries almost no current.
 
 ## Characteristics
 

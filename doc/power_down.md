@@ -16,7 +16,7 @@ The range control runs from its own supply, so its clock does not count in the o
 
 1. Pull enable low. settling rises without a clock, and the bias current falls below 1 uA within 0.5 us at ss_cold. The LO may keep running.
 2. Raise enable. The start-up injector restarts the bias from its zero-current state, and the LO buffer runs again within a few LO periods.
-3. Wait for settling to fall. The range control synchronises the rise of enable and then holds settling for 160 clock cycles (3.2 us at 50 MHz), which covers the wake-up at every corner with margin. The range selected before enable fell is still in force.
+3. Wait for settling to fall. The range control synchronises the rise of enable and then holds settling for 160 clock cycles (3.2 us at 50 MHz), which covers the wake-up at every corner with margin. The range selected before enable fell is still in force. A reset during those 160 cycles ends them, and settling can then fall before the mixer is awake, so release rst_n before you raise enable, and at power-up hold enable low until rst_n is released.
 
 A low pulse on enable shorter than a clock cycle is never missed, because enable clears its synchroniser directly. Enable low during a range change keeps one tap on, and enable low during reset is counted from the reset's release. The logic testbench (`make logic`) checks each of these cases.
 
