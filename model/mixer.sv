@@ -26,7 +26,7 @@ module mixer_model #(
     // Time from the rise of enable until the bias and the LO buffer are awake, with the IF held at
     // zero meanwhile; the filters then restart from rest. The model bench sets it from the wake
     // bench's block runs at its corner, and the default is the ss_cold figure.
-    parameter real WakeUs        = 2.25
+    parameter real WakeUs        = 2.12
 ) (
     input  real  rf,
     input  real  lo,

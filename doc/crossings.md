@@ -49,6 +49,25 @@ One case missed after the repair and stays open: low-range compression at ss_col
 
 The chain at ss_hot_high stopped with a time step too small at 1.511 us under the trapezoidal method once the gm reference was in. benches/chain.sp now uses Gear integration; at tt the gain changed by less than 0.01 dB between the two methods (doc/failures/chain.md). That case is kept in CI as the project's own rows in signoff/crossing.toml (the chain's IF frequency, high-range gain and range step at this crossing, on the extracted core).
 
+## Beta multiplier on long units
+
+After the beta multiplier was rebuilt from 2/2 um units (doc/failures/bias_mismatch.md), the bias block's shortest benches were run again at the four crossings on 2026-12-26, on the schematic of every cell, by `CROSSINGS_BENCHES="ifbw stability startup" bash scripts/crossings.sh`, once on the commit before the repair and once after it. The frozen quad's high-range gain over 100 fixed-seed mismatch samples at each crossing comes from `signoff sim crossings/crossings.toml gain_ac` on the same two commits.
+
+| Figure | Limit | Bias | ss_cold_low | ff_hot_low_supply | ff_hot_high | ss_hot_high |
+|---|---|---|---|---|---|---|
+| ifbw.gain_10mhz_db (quad frozen) | none | before | 15.59 | 14.68 | 15.78 | 15.67 |
+| | | after | 15.66 | 14.72 | 15.82 | 15.67 |
+| ifbw.bw_high_mhz | at least 30 MHz | before | 204.9 | 173.3 | 98.4 | 102.4 |
+| | | after | 204.8 | 174.2 | 97.9 | 102.5 |
+| stability.pm_bias_deg | at least 50 deg | before | 72.2 | 72.0 | 55.3 | 66.1 |
+| | | after | 67.6 | 68.5 | 62.5 | 64.9 |
+| startup.settle_us | at most 5 us | before | 1.25 | 0.80 | 1.03 | 1.46 |
+| | | after | 1.01 | 0.71 | 1.16 | 1.43 |
+| gain_ac.gain_high_db, worst of 100 samples | at least 12 dB | before | 11.21 | 13.54 | 14.80 | 13.85 |
+| | | after | 14.10 | 14.01 | 14.66 | 14.41 |
+
+Before the repair one sample (30) fell below 12 dB at ss_cold_low. The chain, compression and S11 were not rerun at the crossings after the repair.
+
 ## Before: every figure
 
 | Figure | ss_cold_low | ff_hot_low_supply | ff_hot_high | ss_hot_high |

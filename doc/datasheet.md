@@ -57,39 +57,40 @@ After reset the high range is selected and settling is high. The select pins are
 | enable falling to settling high | no clock needed (the enable synchroniser is cleared and the wake flag set directly) |
 | enable rising to settling low | 2 rising edges of clk (synchroniser), then 160 cycles (3.2 us at 50 MHz), ended by a reset, which leaves its own 32 cycles |
 
-To power the mixer down, pull enable low. The LO may keep running. The bias block pulls every loop node to a rail and stops the follower currents, the core's gate bias and bleeders turn off so that the ladders rest at vdd, and each LO chain's first stage is cut from both rails with its gate clamped to vss, so every later stage rests at a rail. The range control keeps its range and raises settling at once. When enable rises, the start-up circuit restarts the bias from its zero-current state, and the mixer is awake within 2.4 us at every corner (Characteristics). settling falls 160 cycles after the synchronised rise, which covers the wake-up with margin, so you can use the IF as soon as settling is low. This holds only when no reset follows the rise of enable. A reset during the wake count ends it, and settling can then fall before the mixer is awake, so release rst_n before you raise enable. At power-up, hold enable low until rst_n is released, because with enable high from power-up no wake count runs and settling falls 34 clock edges after rst_n is released, which can be before the bias has started. A low pulse on enable shorter than a clock cycle still raises settling for the whole count.
+To power the mixer down, pull enable low. The LO may keep running. The bias block pulls every loop node to a rail and stops the follower currents, the core's gate bias and bleeders turn off so that the ladders rest at vdd, and each LO chain's first stage is cut from both rails with its gate clamped to vss, so every later stage rests at a rail. The range control keeps its range and raises settling at once. When enable rises, the start-up circuit restarts the bias from its zero-current state, and the mixer is awake within 2.3 us at every corner (Characteristics). settling falls 160 cycles after the synchronised rise, which covers the wake-up with margin, so you can use the IF as soon as settling is low. This holds only when no reset follows the rise of enable. A reset during the wake count ends it, and settling can then fall before the mixer is awake, so release rst_n before you raise enable. At power-up, hold enable low until rst_n is released, because with enable high from power-up no wake count runs and settling falls 34 clock edges after rst_n is released, which can be before the bias has started. A low pulse on enable shorter than a clock cycle still raises settling for the whole count.
 
 The logic testbench (tests/logic/range_ctrl_tb.sv, `make logic`) checks each of these rows and that neither tap is ever off together with the other, with the model's IF stepping 12.04 dB between the ranges. If the LO is stopped and restarted, apply a reset or write the range again, with enable low or after the wake-up, before you use the IF, because a stopped LO buffer rests at its trip point or at a rail and the quad then carries almost no current.
 
 ## Characteristics
 
-The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, high R and C) and ff_hot (ff, 1.98 V, 85 C, low R and C). Unless a row says otherwise, a figure comes from the clean-clone CI run of this release (`bash .ci/run` on commit d3ef819, 2026-12-25 from 22:53 UTC, the CI run), in which every bench simulates mixer_core and lo_buffer as extracted from their layouts (wiring capacitance, no wire resistance) and the other cells from their schematics with estimated wire loads. In the Source column, "extracted" means both drawn cells. Gain is the differential IF at the ADC load over the differential RF voltage at the port.
+The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, high R and C) and ff_hot (ff, 1.98 V, 85 C, low R and C). Unless a row says otherwise, a figure comes from the clean-clone CI run of commit b4401b3 (`bash .ci/run`, 2026-12-26 from 10:11 UTC, the CI run), in which every bench simulates mixer_core and lo_buffer as extracted from their layouts (wiring capacitance, no wire resistance) and the other cells from their schematics with estimated wire loads. In the Source column, "extracted" means both drawn cells. Gain is the differential IF at the ADC load over the differential RF voltage at the port.
 
 | Figure | Limit | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|---|
-| Conversion gain, high range (chain.gain_high_db) | at least 12 dB | 15.74 | 16.72 | 14.38 | extracted |
-| Conversion gain, low range (chain.gain_low_db) | | 3.89 | 4.91 | 2.59 | extracted |
+| Conversion gain, high range (chain.gain_high_db) | at least 12 dB | 15.74 | 16.73 | 14.39 | extracted |
+| Conversion gain, low range (chain.gain_low_db) | | 3.89 | 4.93 | 2.59 | extracted |
 | Range step, high to low (chain.range_step_db) | 11.5 to 12.5 dB | 11.85 | 11.80 | 11.80 | extracted |
 | Range step of the drawn core alone (core.range_step_db) | 11.5 to 12.5 dB | 11.94 | 11.95 | 11.85 | extracted core |
 | IF frequency (chain.if_freq_mhz) | 9.9 to 10.1 MHz | 10.00 | 10.01 | 10.00 | extracted |
-| Power, LO running (chain.power_mw) | at most 16 mW at tt | 12.51 | 8.60 | 20.59 | extracted |
+| Power, LO running (chain.power_mw) | at most 16 mW at tt | 12.51 | 8.65 | 20.64 | extracted |
 | Supply current, enable low, 0 dBm LO running (off.off_current_ua) | at most 10 uA | 0.005 uA | 0.0006 uA | 1.81 uA | extracted |
-| Wake-up, enable rising to the IF within 0.5 dB of its settled gain (wake.wake_us) | at most 5 us | 1.52 us | 2.37 us | 0.99 us | extracted |
+| Wake-up, enable rising to the IF within 0.5 dB of its settled gain (wake.wake_us) | at most 5 us | 1.52 us | 2.24 us | 0.97 us | extracted |
 | LO drive, worst duty-cycle error at 6 dB above, at and 6 dB below 0 dBm (lo_drive.duty_error_pct) | at most 2 % | 0.29 | 1.31 | 0.46 | extracted LO buffer |
 | LO drive, slowest 10 to 90 % edge at the same drives (lo_drive.edge_ps) | at most 60 ps | 46.2 | 59.0 | 43.0 | extracted LO buffer |
 | LO buffer power at 0 dBm (lo_drive.power_mw) | | 6.28 | 4.49 | 11.21 | extracted LO buffer |
-| Supply rejection, worst of 10 mismatch samples (supply.psrr_db) | at least 30 dB | 50.5 | | | extracted |
+| Supply rejection, worst of 10 mismatch samples (supply.psrr_db) | at least 30 dB | 50.9 | | | extracted |
+| High-range gain of the frozen quad, gate node to IF, worst of 100 mismatch samples at ss_cold (gain_ac.gain_high_db) | at least 12 dB | | 14.11 | | extracted core |
 | S11 at 2.44 GHz (s11.s11_db) | at most -6 dB | -30.0 | -18.9 | -22.9 | extracted core |
-| IF -3 dB bandwidth, high range (ifbw.bw_high_mhz) | at least 30 MHz | 136.9 | 109.7 | 173.5 | extracted core |
+| IF -3 dB bandwidth, high range (ifbw.bw_high_mhz) | at least 30 MHz | 136.9 | 109.7 | 173.6 | extracted core |
 | IF lower -3 dB edge, high range (model.block_edge_low_high_mhz) | | 1.48 | 1.21 | 1.87 | extracted core |
-| Follower phase margin, each side (stability.pm_pos_deg, pm_neg_deg) | at least 50 deg | 75.5 | 84.4 | 68.4 | extracted core |
-| vcm buffer phase margin (stability.pm_vcm_deg) | at least 50 deg | 105.7 | 104.4 | 105.9 | extracted core |
-| Bias loops, worst phase margin (stability.pm_bias_deg) | at least 50 deg | 68.3 | 71.6 | 66.1 | extracted core |
-| Bias start-up after 1 and 100 us ramps (startup.settle_us) | at most 5 us | 1.09 | 2.06 | 0.57 | extracted core |
+| Follower phase margin, each side (stability.pm_pos_deg, pm_neg_deg) | at least 50 deg | 75.5 | 84.5 | 68.5 | extracted core |
+| vcm buffer phase margin (stability.pm_vcm_deg) | at least 50 deg | 105.7 | 104.3 | 105.9 | extracted core |
+| Bias loops, worst phase margin (stability.pm_bias_deg) | at least 50 deg | 68.3 | 69.0 | 65.2 | extracted core |
+| Bias start-up after 1 and 100 us ramps (startup.settle_us) | at most 5 us | 1.05 | 1.89 | 0.52 | extracted core |
 | DSB noise figure, estimate (noise.nf_dsb_db, stretch, see Noise) | at most 15 dB | 12.5 | 11.2 | 14.0 | extracted core |
-| IIP3, high range (model.iip3_dbm, stretch) | at least -15 dBm | -3.1 | -5.0 | -3.9 | model |
-| 1 dB compression, high range (model.p1db_dbm) | | -13.0 | -17.1 | -13.9 | model |
-| Low-range gain loss at -15 dBm against -40 dBm (compress.compression_low_db) | at most 1 dB | 0.49 | 1.01 | 0.77 | extracted |
+| IIP3, high range (model.iip3_dbm, stretch) | at least -15 dBm | -3.1 | -5.1 | -3.8 | model |
+| 1 dB compression, high range (model.p1db_dbm) | | -13.0 | -17.2 | -13.9 | model |
+| Low-range gain loss at -15 dBm against -40 dBm (compress.compression_low_db) | at most 1 dB | 0.49 | 1.04 | 0.76 | extracted |
 | Model gain against the chain, high range (model.gain_error_db) | at most 1 dB | 0.36 | 0.22 | 0.41 | model and extracted |
 | Model gain against the chain, low range (model.gain_error_low_db) | | 0.28 | 0.07 | 0.36 | model and extracted |
 | Range control testbench, failed checks (logic.failures) | 0 | 0 | | | RTL |
@@ -98,9 +99,9 @@ The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, high R and C) and 
 | Hold slack, slow and fast library corners, 5 % derate (flow.hold_slack_*_ns) | at least 0 ns | 0.256, 0.108 | | | routed range_ctrl |
 | Routing and antenna violations (flow.route_violations) | 0 | 0 | | | routed range_ctrl |
 
-The low-range compression row is the project's own. It misses by 0.01 dB at ss_cold, where the quad runs out of headroom at 1.62 V, and three recorded attempts did not close it (doc/failures/compression.md, compression_gm_reference.md and compression_quad_current.md), so it stands in signoff/pending as out of reach. The off-current and wake-up rows are the project's own for the enable pin (doc/power_down.md). At the crossing ss, 1.62 V, 85 C with high R and C the chain reads 16.24 dB of high-range gain, a range step of 11.88 dB and a 10.01 MHz IF (signoff/crossing.toml in the same run). The flow slacks are OpenSTA's on the routed range_ctrl at the sky130hd corners ss_100C_1v60 and ff_n40C_1v95, one corner loaded at a time, with a 50 MHz clock. The clock tree of the routed block reaches 26 flip-flops (the flow's clock-tree report in the same run).
+The low-range compression row is the project's own. It misses by 0.04 dB at ss_cold, where the quad runs out of headroom at 1.62 V, and three recorded attempts did not close it (doc/failures/compression.md, compression_gm_reference.md and compression_quad_current.md), so it stands in signoff/pending as out of reach. The off-current and wake-up rows are the project's own for the enable pin (doc/power_down.md). At the crossing ss, 1.62 V, 85 C with high R and C the chain reads 16.25 dB of high-range gain, a range step of 11.88 dB and a 10.00 MHz IF (signoff/crossing.toml in the same run). The flow slacks are OpenSTA's on the routed range_ctrl at the sky130hd corners ss_100C_1v60 and ff_n40C_1v95, one corner loaded at a time, with a 50 MHz clock. The clock tree of the routed block reaches 26 flip-flops (the flow's clock-tree report in the same run).
 
-The sections below name the run that made each figure. The curves come from a run on the third release's circuits, before the power-down switches were added to the bias and the LO buffer and before the LO buffer was repaired and drawn, and were not rerun for this release.
+The sections below name the run that made each figure. The curves come from a run on the third release's circuits, before the power-down switches were added to the bias and the LO buffer and before the LO buffer was repaired and drawn, and were not rerun for this release. The LO drive sweep, the transistor two-tone run and the crossings were made before the beta multiplier was rebuilt from long units (doc/failures/bias_mismatch.md) and were not rerun after it.
 
 ## Curves
 
@@ -115,9 +116,9 @@ The coupling capacitors set the lower -3 dB edge and the ladder node and the fol
 | Edge | Range | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
 | lower -3 dB | high | 1.48 MHz | 1.21 MHz | 1.87 MHz |
-| upper -3 dB | high | 137.1 MHz | 109.8 MHz | 173.8 MHz |
+| upper -3 dB | high | 137.1 MHz | 109.8 MHz | 173.9 MHz |
 | lower -3 dB | low | 1.49 MHz | 1.21 MHz | 1.87 MHz |
-| upper -3 dB | low | 144.4 MHz | 117.2 MHz | 179.8 MHz |
+| upper -3 dB | low | 144.4 MHz | 117.2 MHz | 180.0 MHz |
 
 The edges in this table are the block figures of the model bench (model.block_edge_*), from the same frozen AC run at each corner; the CI run of this release read them the same to the digits shown. The curve itself is from the third release's circuits.
 
@@ -143,7 +144,7 @@ With 20 mV of ripple on vdd, the LO running and no RF, the rejection to the diff
 
 ## Mismatch
 
-Over 10 fixed-seed mismatch samples at tt (the CI run, step bench with the taps held), the range step reads 11.79 to 11.93 dB and the high-range gain 14.96 to 17.23 dB. The worst supply rejection of the same samples is 50.5 dB. The untrimmed differential IF offset is at most 12.4 mV (step.if_offset_mv, high range, sample 3). The offset has no limit. On the same samples the quad gate lines read 50.05 to 51.57 % duty cycle at 0 dBm (step.lo_duty_p_pct), and the LO at the RF port -87.0 to -75.3 dBm differential (step.lo_leak_dbm). Gain error and offset are untrimmed.
+Over 10 fixed-seed mismatch samples at tt (the CI run, step bench with the taps held), the range step reads 11.79 to 11.93 dB and the high-range gain 14.94 to 17.38 dB. The worst supply rejection of the same samples is 50.9 dB. The untrimmed differential IF offset is at most 12.4 mV (step.if_offset_mv, high range, sample 3). At ss_cold, where the bias has the least headroom, the frozen quad's high-range gain from the gate node to the IF reads 14.11 dB or more over 100 samples (gain_high_mismatch_cold) and 13.57 dB or more over 1000 samples outside CI (doc/failures/bias_mismatch.md). The offset has no limit. On the same samples the quad gate lines read 50.05 to 51.57 % duty cycle at 0 dBm (step.lo_duty_p_pct), and the LO at the RF port -86.9 to -75.3 dBm differential (step.lo_leak_dbm). Gain error and offset are untrimmed.
 
 ## LO drive
 
@@ -169,7 +170,7 @@ Note that the chain's rise at ss_cold reads 61.4 ps, over the 60 ps of the lo_dr
 | followers | 1.10 mW |
 | Total | 12.50 mW |
 
-The powers come from supply ammeters in circuits/top.spice, averaged over 100 ns with the LO running and a -40 dBm tone in the high range (`signoff sim benches/datasheet.toml power --corner tt`, the command of `make power`, benches/power.sp, tt, mixer_core and lo_buffer extracted, 2026-12-25 from 22:44 UTC, on this release's circuits). The fourth release's buffer read 4.55 mW in the same bench. The repaired buffer's wider stage 1 and its two added stages hold the drive margin (LO drive), and its drawn wiring adds about 1 mW, so it is over the LO buffer's budget of 5.5 mW, which signoff/pending lists. The mixer's power row (at most 16 mW at tt) still holds. The bias row holds the follower bias currents, which the bias block draws from vdd.
+The powers come from supply ammeters in circuits/top.spice, averaged over 100 ns with the LO running and a -40 dBm tone in the high range (`signoff sim benches/datasheet.toml power --corner tt`, the command of `make power`, benches/power.sp, tt, mixer_core and lo_buffer extracted, 2026-12-26 from 11:21 UTC, with the rebuilt beta multiplier; the run before the repair, on 2026-12-25, read the same to the digits shown). The fourth release's buffer read 4.55 mW in the same bench. The repaired buffer's wider stage 1 and its two added stages hold the drive margin (LO drive), and its drawn wiring adds about 1 mW, so it is over the LO buffer's budget of 5.5 mW, which signoff/pending lists. The mixer's power row (at most 16 mW at tt) still holds. The bias row holds the follower bias currents, which the bias block draws from vdd.
 
 ## Noise
 
@@ -178,7 +179,7 @@ The DSB noise figure is an estimate, because ngspice has no periodic noise analy
 | Corner | Estimate | Ahead of the quad, per sideband at the gate | Behind the quad, at the gate | Largest parts |
 |---|---|---|---|---|
 | tt | 12.5 dB | 2.53 nV/rtHz | 3.73 nV/rtHz | followers and bias 62 %, transconductor 21 % |
-| ss_cold | 11.2 dB | 2.36 nV/rtHz | 3.11 nV/rtHz | followers and bias 57 %, transconductor 26 % |
+| ss_cold | 11.2 dB | 2.36 nV/rtHz | 3.10 nV/rtHz | followers and bias 57 %, transconductor 26 % |
 | ff_hot | 14.0 dB | 2.58 nV/rtHz | 4.41 nV/rtHz | followers and bias 67 %, transconductor 16 % |
 
 The figures are from the noise bench in the CI run (see Characteristics, extracted core), with the bench as committed. The third release's run took the conversion gain from a short switching transient instead, which costs about 4 minutes a corner, and read 12.7, 11.2 and 14.2 dB. The followers' input pairs dominate. Before they were enlarged, the estimate read 15.2 to 18.1 dB (doc/design_review.rst, R4.2).
@@ -193,29 +194,29 @@ The model bench (benches/model/run.py, `make model` at tt) derives the parameter
 |---|---|---|---|---|---|
 | SupplyNominal | corner supply | 1.8 V | 1.62 V | 1.98 V | |
 | MatchGain | port to gate at 2.44 GHz | 1.750 | 1.942 | 1.548 | AC, match with the frozen quad |
-| Gm | transconductance into the quad at 2.44 GHz | 8.91 mS | 7.88 mS | 10.16 mS | AC, gate drive and 1 A injection at n0 |
-| Gm3 | cubic term | -0.0375 A/V³ | -0.0420 A/V³ | -0.0652 A/V³ | large-signal run at 2.44 GHz |
-| ClipCurrent | fall of a side's current at which it clips | 0.63 mA | 0.35 mA | 0.56 mA | large-signal run, its 1 dB point |
-| RtHigh, RtLow | quad current to differential IF at 10 MHz | 644 / 163 ohm | 722 / 182 ohm | 549 / 140 ohm | AC, gate drive in each range |
+| Gm | transconductance into the quad at 2.44 GHz | 8.91 mS | 7.89 mS | 10.16 mS | AC, gate drive and 1 A injection at n0 |
+| Gm3 | cubic term | -0.0374 A/V³ | -0.0427 A/V³ | -0.0646 A/V³ | large-signal run at 2.44 GHz |
+| ClipCurrent | fall of a side's current at which it clips | 0.63 mA | 0.35 mA | 0.57 mA | large-signal run, its 1 dB point |
+| RtHigh, RtLow | quad current to differential IF at 10 MHz | 644 / 163 ohm | 721 / 182 ohm | 549 / 140 ohm | AC, gate drive in each range |
 | HighPassMhz | coupling high-pass | 1.52 MHz | 1.24 MHz | 1.94 MHz | AC sweep, lower -3 dB edge |
-| PoleHighMhz, PoleLowMhz | IF pole of each range | 133.6 / 140.8 MHz | 107.5 / 114.8 MHz | 167.4 / 173.2 MHz | AC sweep, upper -3 dB edge |
-| SupplyPRe, SupplyPIm | vdd to if_p at 10 MHz | 0.976, -0.061 | 0.891, -0.113 | 1.059, 0.006 | AC on vdd |
-| SupplyNRe, SupplyNIm | vdd to if_n at 10 MHz | 0.976, -0.061 | 0.891, -0.113 | 1.059, 0.006 | AC on vdd |
+| PoleHighMhz, PoleLowMhz | IF pole of each range | 133.6 / 140.8 MHz | 107.5 / 114.9 MHz | 167.6 / 173.4 MHz | AC sweep, upper -3 dB edge |
+| SupplyPRe, SupplyPIm | vdd to if_p at 10 MHz | 0.976, -0.072 | 0.899, -0.128 | 1.064, 0.003 | AC on vdd |
+| SupplyNRe, SupplyNIm | vdd to if_n at 10 MHz | 0.976, -0.072 | 0.899, -0.128 | 1.064, 0.003 | AC on vdd |
 
 The poles are placed so that the model's -3 dB edges, referred to its 10 MHz gain, fall on the block's. The wake time (WakeUs) comes from the wake bench's bias and LO buffer parts at the same corner, run by the model bench; the model holds its IF at zero for that long after enable rises, and its filters then restart from rest. Every parameter of the table comes from the model bench in the CI run (see Characteristics), whose chain transient starts from the state that the LO sets up. The model's checks in the same run are:
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| Gain, high range: model, chain transient (dB) | 16.11, 15.75 | 16.93, 16.71 | 14.80, 14.39 |
-| Gain, low range: model, chain transient (dB) | 4.18, 3.90 | 4.97, 4.90 | 2.95, 2.60 |
-| Product of the block parameters against the chain, high range (dB) | 0.37 | 0.23 | 0.41 |
-| Wake time, the later of the bias and the LO buffer (us) | 1.42 | 2.25 | 0.89 |
-| IIP3: model two-tone run, from Gm and Gm3 (dBm) | -3.14, -2.86 | -5.00, -4.79 | -3.87, -3.63 |
-| 1 dB compression, high range: model, large-signal run (dBm) | -13.01, -13.02 | -17.09, -17.09 | -13.94, -13.95 |
+| Gain, high range: model, chain transient (dB) | 16.11, 15.75 | 16.94, 16.72 | 14.81, 14.40 |
+| Gain, low range: model, chain transient (dB) | 4.18, 3.90 | 4.99, 4.92 | 2.96, 2.60 |
+| Product of the block parameters against the chain, high range (dB) | 0.37 | 0.22 | 0.41 |
+| Wake time, the later of the bias and the LO buffer (us) | 1.42 | 2.12 | 0.87 |
+| IIP3: model two-tone run, from Gm and Gm3 (dBm) | -3.13, -2.85 | -5.06, -4.86 | -3.83, -3.59 |
+| 1 dB compression, high range: model, large-signal run (dBm) | -13.01, -13.01 | -17.17, -17.18 | -13.91, -13.91 |
 | Supply rejection: model, AC (dB) | 82.9, 82.9 | 81.8, 81.8 | 84.5, 84.5 |
-| Supply gain of each side: model, AC (dB) | -0.20, -0.20 | -0.93, -0.93 | 0.50, 0.50 |
+| Supply gain of each side: model, AC (dB) | -0.19, -0.19 | -0.84, -0.84 | 0.54, 0.54 |
 | Lower -3 dB edge, high and low range: model (MHz) | 1.485, 1.486 | 1.211, 1.212 | 1.868, 1.868 |
-| Upper -3 dB edge, high and low range: model (MHz) | 137.0, 144.3 | 109.7, 117.1 | 173.6, 179.6 |
+| Upper -3 dB edge, high and low range: model (MHz) | 137.0, 144.3 | 109.8, 117.2 | 173.8, 179.8 |
 
 The model's edges are searched on the model with the quad held, and agree with the block's within 0.1 %. The supply rejection of the model is that of the nominal circuit, which has no mismatch, so it says only that each side's path is carried. The rejection that you can count on is the mismatch row in the table above.
 

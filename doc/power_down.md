@@ -22,7 +22,7 @@ A low pulse on enable shorter than a clock cycle is never missed, because enable
 
 ## Figures
 
-The figures below come from the clean-clone CI run of the fifth release (`bash .ci/run` on d3ef819), with mixer_core and lo_buffer extracted from their layouts and the other cells from their schematics. The off current is averaged over the last 24 LO periods of a 20 ns transient with enable low and the 0 dBm LO applied (benches/off.sp). An operating point is not used, because it would leave the LO buffer's clamp untested.
+The figures below come from the clean-clone CI run of commit b4401b3 (`bash .ci/run`), with mixer_core and lo_buffer extracted from their layouts and the other cells from their schematics. The off current is averaged over the last 24 LO periods of a 20 ns transient with enable low and the 0 dBm LO applied (benches/off.sp). An operating point is not used, because it would leave the LO buffer's clamp untested.
 
 | Corner | Off current, whole mixer | LO buffer | Bias | Followers | Core |
 |---|---|---|---|---|---|
@@ -37,20 +37,20 @@ The wake-up time is split into two runs (benches/wake.sp), because one run from 
 | Corner | Bias | LO buffer | Chain | Wake-up (wake_up row, at most 5 us) |
 |---|---|---|---|---|
 | tt | 1.42 us | 3.3 ns | 0.10 us | 1.52 us |
-| ss_cold | 2.25 us | 4.1 ns | 0.12 us | 2.37 us |
-| ff_hot | 0.89 us | 3.3 ns | 0.10 us | 0.99 us |
+| ss_cold | 2.12 us | 4.1 ns | 0.12 us | 2.24 us |
+| ff_hot | 0.87 us | 3.3 ns | 0.10 us | 0.97 us |
 
 The slowest output of the bias is vb_bleed at ss_cold and ff_hot, the replica loop that follows the gm reference, and vcm at tt.
 
-One whole wake-up run at each corner of the fourth release's circuits, before the LO buffer was repaired and drawn, and not rerun since (`make wake-whole`, benches/wake_whole.sp), starts in the off state with the LO and the -40 dBm tone applied, raises enable at 20 ns and runs 4 us. Its IF is awake by the same 0.5 dB rule as the chain part above. The split figures of the wake_up row bound the whole run from above at every corner, because the bias part waits for a 1 % band that the IF does not need.
+One whole wake-up run at each corner (`make wake-whole`, benches/wake_whole.sp) starts in the off state with the LO and the -40 dBm tone applied, raises enable at 20 ns and runs 4 us. Its IF is awake by the same 0.5 dB rule as the chain part above. The split figures of the wake_up row bound the whole run from above at every corner, because the bias part waits for a 1 % band that the IF does not need. The runs at tt and ff_hot were made on the fourth release's circuits, before the LO buffer was repaired and drawn, and are compared with the split figures of that time. The run at ss_cold was made again on 2026-12-26 on the present circuits, with the drawn LO buffer and the rebuilt beta multiplier (`signoff sim benches/wake_whole.toml wake_whole --corner ss_cold`), and is compared with the split figure of the CI run of b4401b3.
 
-| Corner | Whole run, enable rise to a settled IF | Split figure (wake_up row) | Settled gain of the whole run |
+| Corner | Whole run, enable rise to a settled IF | Split figure of the same circuits (wake_up row) | Settled gain of the whole run |
 |---|---|---|---|
 | tt | 1.26 us | 1.52 us | 15.80 dB |
-| ss_cold | 2.26 us | 2.37 us | 16.77 dB |
+| ss_cold | 2.14 us | 2.24 us | 16.69 dB |
 | ff_hot | 0.78 us | 0.99 us | 14.42 dB |
 
-The whole runs took 1078, 954 and 1118 s of one thread each, against 99 to 112 s for the split bench.
+The fourth release's whole runs took 1078, 954 and 1118 s of one thread each, against 99 to 112 s for the split bench, and the new run at ss_cold took 964 s.
 
 ## Planted fault
 

@@ -149,3 +149,24 @@ Both runs below were made on the same host, an AMD EPYC of family 25 with 8 core
 The sign-off costs 30 % more thread time than the fourth release's. The new benches take little of it (126 s of lo_drive runs and a few seconds of the LO buffer's DRC, LVS and extraction). The rest is the drawn LO buffer in every whole-chain transient: its stage 1 is five times as wide, it has two more stages, and it is simulated extracted, with 106 devices and 689 fF of wiring in place of its schematic's 36 devices. Every bench that runs the LO (chain, step, supply, compress, wake, model) got 13 to 56 % slower. Before its header, foot and clamp were drawn in wider fingers the drawn buffer had 186 devices, and the first clean-clone CI run of this release (aa3cbc7) took 186.6 thread-minutes and 1600 s, with the chain at up to 1518 s.
 
 The chain is still the longest job, at up to 1221 s here. The same deck took 2565 s on the slower family-23 host in the fourth release, against 879 s here, so this release's chain would take about 59 minutes there, and its time-out in signoff/mixer.toml and signoff/crossing.toml was raised from 60 to 90 minutes. No figure or limit depends on it. At the same ratio the whole `make test` would take about 433 thread-minutes there, inside the CI limit of two hours on 8 cores.
+
+## Beta multiplier repair on one host
+
+Both runs below are `bash .ci/run` on a clean clone with an empty HOME, on all 8 cores of an AMD EPYC of family 26 (lscpu's model name is "AMD EPYC") with nothing else running, one after the other on 2026-12-26: first b4401b3, with the rebuilt beta multiplier and the new row gain_high_mismatch_cold, from 10:11 UTC, then debeaa7, the fifth release as it landed, from 10:37 UTC. Thread times come from scripts/job_times.sh.
+
+| Job | Runs | debeaa7, s each | b4401b3, s each | debeaa7, s in all | b4401b3, s in all |
+|---|---|---|---|---|---|
+| chain (mixer) | 3 | 732 to 1023 | 810 to 1150 | 2630 | 2883 |
+| step | 10 | 131 to 194 | 125 to 180 | 1670 | 1537 |
+| supply | 10 | 80 to 90 | 103 to 135 | 863 | 1178 |
+| model | 3 | 316 to 329 | 331 to 342 | 964 | 1011 |
+| chain (crossing) | 1 | 636 | 731 | 636 | 731 |
+| compress | 3 | 133 to 154 | 136 to 150 | 427 | 434 |
+| wake | 3 | 81 to 85 | 91 to 98 | 249 | 283 |
+| gain_ac | 100 | | 1 to 2 | | 102 |
+| noise | 3 | 16 to 25 | 28 to 39 | 65 | 105 |
+| every other job | | | | 374 | 409 |
+| All jobs | | | | 7878 s (131.3 thread-minutes) | 8673 s (144.6 thread-minutes) |
+| Wall time of `make test` | | | | 1089 s | 1224 s |
+
+The new row costs 102 s of thread time. The rest of the difference is not work that the repair added. ngspice's own counts (`rusage all` appended to a copy of each run's deck and run again) are the same within 0.05 % on both commits: 1263217 and 1262815 iterations with 280150 and 280142 time points for the chain at tt, 120053 and 120055 iterations with 30009 time points for supply sample 1, 122106 and 122044 iterations for step sample 1, and 155346 and 155314 iterations for wake at ss_cold. The host's own spread is larger than the change: the noise deck at tt, run alone three times on each commit in turn, took 14.5 to 33.7 s on debeaa7 and 19.0 to 38.9 s on b4401b3. So the two runs agree within the host's variation, and the repair's cost is the new row's 1.7 thread-minutes.
