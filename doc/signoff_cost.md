@@ -169,4 +169,4 @@ Both runs below are `bash .ci/run` on a clean clone with an empty HOME, on all 8
 | All jobs | | | | 7878 s (131.3 thread-minutes) | 8673 s (144.6 thread-minutes) |
 | Wall time of `make test` | | | | 1089 s | 1224 s |
 
-The new row costs 102 s of thread time. The rest of the difference is not work that the repair added. ngspice's own counts (`rusage all` appended to a copy of each run's deck and run again) are the same within 0.05 % on both commits: 1263217 and 1262815 iterations with 280150 and 280142 time points for the chain at tt, 120053 and 120055 iterations with 30009 time points for supply sample 1, 122106 and 122044 iterations for step sample 1, and 155346 and 155314 iterations for wake at ss_cold. The host's own spread is larger than the change: the noise deck at tt, run alone three times on each commit in turn, took 14.5 to 33.7 s on debeaa7 and 19.0 to 38.9 s on b4401b3. So the two runs agree within the host's variation, and the repair's cost is the new row's 1.7 thread-minutes.
+The new row costs 102 s of thread time. The rest of the difference is not work that the repair added. ngspice's own counts (`rusage all` appended to a copy of each run's deck and run again) are the same within 0.05 % on both commits: 1263217 and 1262815 iterations with 280150 and 280142 time points for the chain at tt, 120053 and 120055 iterations with 30009 time points for supply sample 1, 122106 and 122044 iterations for step sample 1, and 155346 and 155314 iterations for wake at ss_cold. The host's own spread is larger than the change: the noise deck at tt, run alone three times on each commit in turn, took 14.5 to 33.7 s on debeaa7 and 19.0 to 38.9 s on b4401b3. So the two runs agree within the host's variation, and the repair's cost is the new row's 1.7 thread-minutes. A third clean-clone run on the same host, on b582fea (which changes only documents, a configuration outside CI and the model's default wake time), printed the same figures to the last digit and took 1429 s of wall time and 173.8 thread-minutes, so one run's time on this host is good to about 20 %.
